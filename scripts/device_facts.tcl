@@ -11,7 +11,7 @@ set corners {
     ss_cold mos_ss 0
     ff_hot  mos_ff 105
 }
-set seeds 20
+set seeds 100
 
 file mkdir [file join $work init]
 set init [open [file join $work init .spiceinit] w]
@@ -78,6 +78,7 @@ foreach source [lsort [glob -directory [file join $root benches devices] *.sp]] 
             incr failures
             continue
         }
+        array unset fit
         foreach measure [lsort [array names samples]] {
             set values $samples($measure)
             set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
@@ -88,6 +89,22 @@ foreach source [lsort [glob -directory [file join $root benches devices] *.sp]] 
             set sigma [expr {sqrt($sum / ([llength $values] - 1))}]
             puts [format "%-10s %-8s %-22s = %.4g  sigma = %.4g  (%d seeds)" \
                 $name tt $measure $mean $sigma [llength $values]]
+
+            # sigma = A_VT / sqrt(W L), least squares through the origin
+            if {[regexp {^(\w+?)_w([0-9p]+)_l([0-9p]+)$} $measure - device width length]} {
+                set area [expr {[string map {p .} $width] * [string map {p .} $length]}]
+                set x [expr {1.0 / sqrt($area)}]
+                lappend fit($device) $x [expr {$sigma * 1e3}]
+            }
+        }
+        foreach device [lsort [array names fit]] {
+            set sxy 0.0
+            set sxx 0.0
+            foreach {x y} $fit($device) {
+                set sxy [expr {$sxy + $x * $y}]
+                set sxx [expr {$sxx + $x * $x}]
+            }
+            puts [format "%-10s %-8s %-22s = %.3g" $name tt ${device}_avt_mv_um [expr {$sxy / $sxx}]]
         }
         continue
     }
