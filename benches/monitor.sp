@@ -56,12 +56,28 @@ vrailset rail_set 0 pwl(0 1.105
 .tran 10p 291n
 .save v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save i(vavdd) i(vvref) i(vsrail) v(avdd) v(vref)
+.save v(xdut.xarray.xslice1.xp) v(xdut.xarray.xslice1.xn) v(xdut.xarray.xslice4.xp) v(xdut.xarray.xslice4.xn)
+.save v(xdut.xarray.xslice1.p1p) v(xdut.xarray.xslice1.p1n) v(xdut.xarray.xslice4.p1p) v(xdut.xarray.xslice4.p1n)
+.save v(xdut.xarray.xslice4.p2p) v(xdut.xarray.xslice4.p2n)
 
 * power over the 40 cycles of the sequence, every supply and the rail
 .meas tran p_avdd avg par('-v(avdd)*i(vavdd)') from=65.025n to=265.025n
 .meas tran p_vref avg par('-v(vref)*i(vvref)') from=65.025n to=265.025n
 .meas tran p_rail avg par('v(rail)*i(vsrail)') from=65.025n to=265.025n
 .meas tran power_mw param='(p_avdd+p_vref+p_rail)*1000'
+
+* reset residue: xp - xn just before the equaliser opens after 275 mV (comparator 1 at 1.300 V)
+* and 155 mV (comparator 4 at 1.255 V) cycles, and preamp 1's outputs as its reset releases
+.meas tran res_275 find par('abs(v(xdut.xarray.xslice1.xp) - v(xdut.xarray.xslice1.xn))') at=142.96n
+.meas tran res_155 find par('abs(v(xdut.xarray.xslice4.xp) - v(xdut.xarray.xslice4.xn))') at=237.96n
+.meas tran residue_uv param='max(res_275, res_155) * 1e6'
+.meas tran reset_p1_275 find par('abs(v(xdut.xarray.xslice1.p1p) - v(xdut.xarray.xslice1.p1n))') at=142.57n
+.meas tran reset_p1_155 find par('abs(v(xdut.xarray.xslice4.p1p) - v(xdut.xarray.xslice4.p1n))') at=237.57n
+.meas tran reset_p1_mv param='max(reset_p1_275, reset_p1_155) * 1000'
+
+* preamp chain gain at the strobe, comparator 4 with the rail 5 mV above its threshold
+.meas tran chain_gain find par('(v(xdut.xarray.xslice4.p2p) - v(xdut.xarray.xslice4.p2n))
++ / (v(rail) - vref * 44 / 48)') at=105.125n
 
 .control
 run

@@ -1,0 +1,61 @@
+power sequencing: each supply absent in turn with the others up, enable low, clock running
+
+.include ../spice/slice.spice
+.include ../spice/comparator_array.spice
+.include ../spice/droop_monitor.spice
+
+.subckt bench_driver in out vdd vss
+xmp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmp2 out mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xmn2 out mid vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+.ends bench_driver
+
+* 0-200 ns analog supply absent, 200-400 ns reference absent, 400-600 ns core rail absent
+vavdd avdd_s 0 pwl(0 0 190n 0 200n {vdd})
+ravdd avdd_s avdd 1
+vavss avss 0 0
+vvref vref_s 0 pwl(0 1.2 190n 1.2 200n 0 390n 0 400n 1.2)
+rvref vref_s vref 20
+vrailset rail_set 0 pwl(0 1.3 390n 1.3 400n 0)
+rrail rail_set rail 2
+xcrail rail avss cparasitic C=100p
+vsrail rail vrail 0
+
+* the clock keeps running from the processor's side; enable is held low
+vdrv drv 0 {vdd}
+vclk clk_set 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+xclkdrv clk_set clk drv avss bench_driver
+ven en 0 0
+
+xdut avdd avss vrail vref clk en code1 code2 code3 code4 code5 code6 code7 droop_monitor
+
+.tran 50p 600n
+.save i(vavdd) i(vvref) i(vsrail) v(avdd) v(vref) v(rail) v(xdut.vwell)
+.save v(xdut.tap1) v(xdut.tap7) v(xdut.xarray.xslice1.xp) v(xdut.xarray.xslice1.xn)
+.save v(xdut.xarray.xslice1.xsampler.topp) v(xdut.xarray.xslice7.xsampler.topp)
+
+* current into each pin over the last 50 ns of each case, uA
+.meas tran avdd_no_avdd avg par('-i(vavdd)*1e6') from=150n to=200n
+.meas tran vref_no_avdd avg par('-i(vvref)*1e6') from=150n to=200n
+.meas tran rail_no_avdd avg par('i(vsrail)*1e6') from=150n to=200n
+.meas tran avdd_no_vref avg par('-i(vavdd)*1e6') from=350n to=400n
+.meas tran vref_no_vref avg par('-i(vvref)*1e6') from=350n to=400n
+.meas tran rail_no_vref avg par('i(vsrail)*1e6') from=350n to=400n
+.meas tran avdd_no_rail avg par('-i(vavdd)*1e6') from=550n to=600n
+.meas tran vref_no_rail avg par('-i(vvref)*1e6') from=550n to=600n
+.meas tran rail_no_rail avg par('i(vsrail)*1e6') from=550n to=600n
+.meas tran pin_current_ua param='max(max(max(abs(avdd_no_avdd), abs(vref_no_avdd)), max(abs(rail_no_avdd),
++ abs(avdd_no_vref))), max(max(abs(vref_no_vref), abs(rail_no_vref)),
++ max(abs(avdd_no_rail), max(abs(vref_no_rail), abs(rail_no_rail)))))'
+
+* p+ diffusions against the switch wells at vwell, n+ bottom plates against the substrate
+.meas tran fb_avdd max par('v(avdd) - v(xdut.vwell)') from=1n to=600n
+.meas tran fb_vref max par('v(vref) - v(xdut.vwell)') from=1n to=600n
+.meas tran fb_rail max par('v(rail) - v(xdut.vwell)') from=1n to=600n
+.meas tran fb_tap max par('max(v(xdut.tap1), v(xdut.tap7)) - v(xdut.vwell)') from=1n to=600n
+.meas tran fb_top max par('max(v(xdut.xarray.xslice1.xsampler.topp), v(xdut.xarray.xslice7.xsampler.topp))
++ - v(xdut.vwell)') from=1n to=600n
+.meas tran fb_bottom max par('-min(v(xdut.xarray.xslice1.xp), v(xdut.xarray.xslice1.xn))') from=1n to=600n
+.meas tran forward_bias_v param='max(max(max(fb_avdd, fb_vref), max(fb_rail, fb_tap)), max(fb_top, fb_bottom))'
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, and a second review of the same plan followed.
+Each finding below has the failing case, its severity, the fix taken and the bench or run that covers it. Bench
+names are those of ``signoff/droop_monitor.toml``; rows marked *own* are the project's own rows in that file, not
+rows of the specification.
+
+Architecture review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Switching all 14 tail gates between AVSS and VBN at 2.55 ns draws 95 to 185 fC a cycle from a bias branch
+       of about 10 uA, so VBN sags and the tails open the compare phase at a third of their current.
+     - serious
+     - The tails stay on a static VBN. A series NMOS switch driven by PDB cuts each preamp's current.
+     - bias bench, tail current at 3.15 ns and 5.10 ns against DC with 14 tails switching (own rows
+       tail_current_compare_start and tail_current_strobe, 5 %).
+   * - R2
+     - VCM sits near AVDD minus a PMOS Vsg, so short NMOS switches at VCM have about 0.5 V of gate drive against
+       a threshold near 0.6 V at ss_cold, and up to 165 mV of a 150 mV cycle survives to the sampling instant.
+     - serious
+     - VCM, equaliser and reset switches use L = 0.5 um, chosen from the measured threshold against length. The
+       reset is a transmission gate.
+     - monitor bench, XP - XN at the sampling instant after 155 mV and 275 mV cycles (own row reset_residue,
+       100 uV), and the overdrive_recovery row.
+   * - R3
+     - With VREF up before AVDD a tap switch's p+ diffusion forward-biases an unpowered well. With AVDD up and
+       the core rail absent the rail switches' wells are forward-biased from the taps.
+     - serious
+     - Every top-plate switch well and the drivers of its gates sit at VWELL = max(AVDD, VRAIL, VREF) from a PMOS
+       well selector. Keepers hold the switches off while AVDD is absent. EN is held low while the core rail is
+       absent.
+     - sequencing bench at ss_cold and ff_hot with each supply absent in turn (own rows sequencing_forward_bias,
+       0.3 V, and sequencing_pin_current, 10 uA).
+   * - R4
+     - A clock running in sleep through fast phase drivers and the plan's long sleep devices leaks about 3 uA at
+       ff_hot, against 2 uA.
+     - serious
+     - The clock stops at the first gate it reaches. Sleep devices are stacked and of minimum length, because in
+       this kit a long channel leaks more.
+     - standby bench with the current of each supply and each block (ladder, bias, clock generator, array).
+   * - R5
+     - Inverting buffers between the latch and a NAND SR latch force both SR inputs low in precharge, so every
+       code reads high for half of each cycle.
+     - serious
+     - Non-inverting buffers into the NAND SR latch.
+     - latch bench, CODE at 1.0, 3.0 and 4.9 ns after each clock edge (own row code_held); the monitor bench
+       checks every code over the whole cycle.
+   * - R6
+     - The offset budget used alpha = 0.8, but the pair's own capacitance gives 0.61 to 0.74.
+     - serious
+     - C_S of about 200 fF, alpha taken from the measured capacitances, each stage's offset divided by the gain
+       reached at the strobe.
+     - noise bench prints alpha from an AC analysis of the compare phase; preamp bench prints the gm of the pair
+       and the loads at its operating point; offset bench.
+   * - R7
+     - Two preamps at 40 uA reach a gain of 6 to 11 at the strobe, not the 16 budgeted.
+     - serious
+     - 50 uA a preamp with a 0.58 duty; the offset budget is taken at the gain reached.
+     - monitor bench prints chain_gain, the preamp 2 output at the strobe over a 5 mV rail overdrive.
+   * - R8
+     - Seven sampling capacitors kick the ladder together, leaving tap 1 3.1 mV off at its threshold with 9.6 kOhm.
+     - moderate
+     - A 4.8 kOhm ladder.
+     - ladder bench (residue at the sampling instant and the strobe); covered in full by the corner work that
+       follows.
+   * - R9
+     - At the sampling instant the VCM switches' charge and the preamps' wake-up charge pull the floating inputs
+       down and starve the tail.
+     - moderate
+     - PDB rises 0.4 ns before the sampling instant, so the wake-up charge comes from VCM; the VCM switches open
+       50 ps before the equaliser.
+     - covered by the corner work that follows (input common mode at the sampling instant at ss_cold).
+   * - R10
+     - The CPU time of the whole-circuit runs was unproven.
+     - moderate
+     - CPU time per simulated ns measured first; sequences kept short.
+     - README table of CPU time per bench; covered in full by the corner work that follows.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - In sleep the taps sit at VREF. A tap-side switch gated from the rail domain has 0.25 V of Vsg with the rail
+       at 0.95 V, and is fully on with the rail absent, so VREF feeds the dead rail.
+     - serious
+     - In sleep every top-plate switch, tap side included, is held off with its gate at VWELL.
+     - standby bench with the rail at 0, 0.95 and 1.30 V, the worst reported (standby row, and own row
+       standby_rail_absent).
+   * - S2
+     - A sampler that stores the rail on one capacitor decides on the mean of the rail at the sampling instant
+       and at the strobe, so a droop just after the sampling instant is resolved a clock late.
+     - serious
+     - Both capacitors store the tap in the sample phase. In the compare phase C_P takes the rail and C_N keeps
+       the tap, so only the rail during the compare phase is decided. The signal is halved.
+     - monitor bench, where every rail step lands 50 ps after the sampling instant (function_typical and
+       overdrive_recovery rows).
+   * - S3
+     - The codes row can pass on the schematic while extracted wiring lowers the gain at ss_cold.
+     - moderate
+     - The codes row is judged on the extracted array at all three corners.
+     - codes stays on the pending list until the array is drawn and extracted.
