@@ -8,6 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
 CONFIG := signoff/droop_monitor.toml
+MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
 
 .PHONY: all netlists sim signoff test clean
 
@@ -16,16 +17,21 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem needs its user folder, and parallel runs keep undo in memory
-$(NETLIST_DIR)/%.spice: xschem/%.sch
+$(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(NETLIST_DIR)) $< >/dev/null
 	@test -s $@
 
+# whole circuit at tt, then its code cycle by cycle
 sim: netlists
 	signoff sim $(CONFIG) monitor --corner tt
+	SIGNOFF_VREF=1.2 tclsh benches/monitor_check.tcl $(MONITOR_RUN)/monitor.txt
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+test: netlists
+	tclsh tests/monitor_check.test
 
 clean:
 	rm -rf build

@@ -34,4 +34,15 @@ xwo1n o1n avss cparasitic C=5f
 * small-signal gain at -2 mV
 .meas tran gain_dc find par('(v(o1p)-v(o1n))/v(vd)') at=920n
 .meas tran out_cm_v find par('(v(o1p)+v(o1n))/2') at=920n
+
+* operating point of the pair and loads at the balance point of the sweep
+.save @n.xdut.xm1.nsg13_lv_nmos[gm] @n.xdut.xm5.nsg13_lv_pmos[gm] @n.xdut.xm7.nsg13_lv_pmos[gm]
+.save @n.xdut.xm1.nsg13_lv_nmos[cgg]
+.meas tran gm_pair find @n.xdut.xm1.nsg13_lv_nmos[gm] at=1020n
+.meas tran gm_diode find @n.xdut.xm5.nsg13_lv_pmos[gm] at=1020n
+.meas tran gm_cross find @n.xdut.xm7.nsg13_lv_pmos[gm] at=1020n
+.meas tran cgg_pair find @n.xdut.xm1.nsg13_lv_nmos[cgg] at=1020n
+.meas tran gm_pair_us param='gm_pair * 1e6'
+.meas tran load_ratio param='gm_cross / gm_diode'
+.meas tran cgg_pair_ff param='cgg_pair * 1e15'
 .end

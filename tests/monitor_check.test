@@ -146,4 +146,8 @@ test no-vref {the reference level must be given} -body {
     catch {exec tclsh $checker [file join $work clean.txt] 2>@1}
 } -result 1
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed} {
+    exit 1
+}
