@@ -53,7 +53,7 @@ vrailset rail_set 0 pwl(0 1.105
 + 272.95n 1.170 273.05n 0.950
 + 277.95n 0.950 278.05n 1.030)
 
-.tran 10p 291n
+.tran 10p 291n 0 50p
 .save v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .save i(vavdd) i(vvref) i(vsrail) v(avdd) v(vref)
 .save v(xdut.xarray.xslice1.xp) v(xdut.xarray.xslice1.xn) v(xdut.xarray.xslice4.xp) v(xdut.xarray.xslice4.xn)

@@ -10,7 +10,7 @@ ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
 brailset rail_set 0 v = 'rstart + rstep * (floor(max(0, time - tfirst) / 5n)
 + + min(1, (max(0, time - tfirst) - 5n * floor(max(0, time - tfirst) / 5n)) / 100p))'
 
-.tran 10p 420n
+.tran 10p 420n 0 50p
 .save v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 * the first strobe that decides high sees the rail one step above the threshold's lower neighbour,

@@ -30,7 +30,7 @@ ven en 0 0
 
 xdut avdd avss vrail vref clk en code1 code2 code3 code4 code5 code6 code7 droop_monitor
 
-.tran 50p 600n
+.tran 50p 600n 0 100p
 .save i(vavdd) i(vvref) i(vsrail) v(avdd) v(vref) v(rail) v(xdut.vwell)
 .save v(xdut.tap1) v(xdut.tap7) v(xdut.xarray.xslice1.xp) v(xdut.xarray.xslice1.xn)
 .save v(xdut.xarray.xslice1.xsampler.topp) v(xdut.xarray.xslice7.xsampler.topp)

@@ -26,7 +26,7 @@ xsplit_array array_rail s_tap1 s_tap2 s_tap3 s_tap4 s_tap5 s_tap6 s_tap7 s_vcm s
 + s_bot s_eq s_pdb s_rst s_rstb s_strobe en s_code1 s_code2 s_code3 s_code4 s_code5 s_code6 s_code7
 + array_avdd avss comparator_array
 
-.tran 50p 450n
+.tran 50p 450n 0 100p
 .save i(vavdd) i(vvref) i(vsrail) i(vsplit_avdd) i(vsplit_vref) i(vsense_ladder) i(vsense_bias) i(vsense_clk_avdd) i(vsense_clk_rail)
 .save i(vsense_clk_vref) i(vsense_array_avdd) i(vsense_array_rail) v(rail)
 

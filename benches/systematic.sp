@@ -12,7 +12,7 @@ brailset rail_set 0 v = 'stair(floor(max(0, time - tfirst) / 5n))
 + + (stair(floor(max(0, time - tfirst) / 5n) + 1) - stair(floor(max(0, time - tfirst) / 5n)))
 + * min(1, (max(0, time - tfirst) - 5n * floor(max(0, time - tfirst) / 5n)) / 100p)'
 
-.tran 10p 460n
+.tran 10p 460n 0 50p
 .save v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 * each code rises once, in its own window; the threshold lies half a step below the level it rose on

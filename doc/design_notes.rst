@@ -1,0 +1,120 @@
+Droop monitor design notes
+==========================
+
+Device facts
+------------
+
+The thin-oxide devices sg13_lv_nmos and sg13_lv_pmos were characterised with the kit's PSP103 models at the
+three project corners before any block was sized. The decks are in benches/devices and are run by
+``tclsh scripts/device_facts.tcl``. Every figure below comes from the run of 2026-12-23. The corners change the
+process section and the temperature only (tt at 27 C, ss_cold at 0 C, ff_hot at 105 C).
+
+Threshold voltage against length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold is taken at a constant drain current of 100 nA x W/L, in the linear region (\|Vds\| = 0.05 V) and
+in saturation (\|Vds\| = 1.2 V), with source and bulk grounded. The devices are 10 um wide in one finger.
+
+.. table:: sg13_lv_nmos threshold (V), W = 10 um (``tclsh scripts/device_facts.tcl``, 2026-12-23)
+
+   ========  ======  ======  ======  ======  ======  ======  ======  ======
+   corner    region  0.13    0.18    0.25    0.35    0.5     1       2
+   ========  ======  ======  ======  ======  ======  ======  ======  ======
+   ss_cold   lin     0.483   0.417   0.366   0.327   0.297   0.258   0.230
+   ss_cold   sat     0.422   0.363   0.317   0.283   0.258   0.225   0.202
+   tt        lin     0.410   0.343   0.292   0.255   0.227   0.192   0.169
+   tt        sat     0.338   0.281   0.237   0.207   0.184   0.156   0.139
+   ff_hot    lin     0.297   0.227   0.176   0.140   0.115   0.084   0.065
+   ff_hot    sat     0.213   0.153   0.110   0.082   0.062   0.039   0.026
+   ========  ======  ======  ======  ======  ======  ======  ======  ======
+
+.. table:: sg13_lv_pmos threshold magnitude (V), W = 10 um (``tclsh scripts/device_facts.tcl``, 2026-12-23)
+
+   ========  ======  ======  ======  ======  ======  ======  ======  ======
+   corner    region  0.13    0.18    0.25    0.35    0.5     1       2
+   ========  ======  ======  ======  ======  ======  ======  ======  ======
+   ss_cold   lin     0.539   0.500   0.476   0.459   0.447   0.433   0.426
+   ss_cold   sat     0.472   0.460   0.448   0.438   0.430   0.420   0.415
+   tt        lin     0.448   0.429   0.411   0.397   0.385   0.371   0.364
+   tt        sat     0.379   0.387   0.382   0.374   0.367   0.357   0.352
+   ff_hot    lin     0.316   0.315   0.305   0.293   0.283   0.270   0.263
+   ff_hot    sat     0.240   0.267   0.269   0.264   0.258   0.248   0.243
+   ========  ======  ======  ======  ======  ======  ======  ======  ======
+
+Lengths are in um. At W = 1 um the NMOS threshold is 25 to 45 mV higher and the PMOS threshold within 12 mV of
+these values. The reverse short-channel effect is strong in the NMOS, whose linear threshold at ss_cold falls
+from 0.48 V at 0.13 um to 0.30 V at 0.5 um. The PMOS falls by only 0.09 V over the same range. Note that the
+process specification quotes 0.50 V for a 10/0.13 um NMOS, about 90 mV above the constant-current figure used
+here, so the two definitions must not be mixed.
+
+Off current against length
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The off current is taken with Vgs = 0 and \|Vds\| = 1.32 V at ff_hot, per um of width, for one finger of 1 um and
+of 10 um. It contains the channel, junction and gate components of the drain current.
+
+.. table:: Off current at ff_hot (nA/um) (``tclsh scripts/device_facts.tcl``, 2026-12-23)
+
+   ==============  ======  ======  ======  ======  ======  ======  ======
+   device          0.13    0.18    0.25    0.35    0.5     1       2
+   ==============  ======  ======  ======  ======  ======  ======  ======
+   nmos, W = 1     3.7     8.7     15.9    22.2    25.4    22.6    15.5
+   nmos, W = 10    7.2     17.3    31.4    42.8    47.9    41.3    28.0
+   pmos, W = 1     8.2     2.6     1.5     1.0     0.74    0.43    0.26
+   pmos, W = 10    6.4     2.0     1.1     0.76    0.56    0.34    0.21
+   ==============  ======  ======  ======  ======  ======  ======  ======
+
+At tt the same devices leak 0.003 to 0.8 nA/um, and at ss_cold under 0.05 nA/um.
+
+Threshold mismatch against area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each size is drawn from the kit's mismatch section (mos_tt_mismatch) with 100 fixed seeds, and the threshold is
+taken at 100 nA x W/L with \|Vds\| = 0.05 V. Two seeds give different draws, and one seed repeats exactly. The
+figure includes the width and length mismatch of the model as well as its threshold term.
+
+.. table:: One-device sigma(Vth) at tt (mV) (``tclsh scripts/device_facts.tcl``, 2026-12-23)
+
+   ============  ===========  ===========  ===========
+   W x L (um)    area (um2)   nmos         pmos
+   ============  ===========  ===========  ===========
+   1 x 0.13      0.13         10.5         6.85
+   2 x 0.5       1            3.92         2.29
+   4 x 1         4            2.04         1.14
+   8 x 1         8            1.34         0.87
+   16 x 0.5      8            1.53         0.76
+   ============  ===========  ===========  ===========
+
+A least-squares fit of sigma = A_VT / sqrt(W L) gives A_VT = 3.81 mV um for the NMOS and 2.44 mV um for the
+PMOS. The sigma of a pair difference is sqrt(2) times the one-device figure.
+
+Preamplifier operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preamplifier devices were biased at their own currents with \|Vds\| = 0.3 V.
+
+.. table:: Preamplifier devices (``tclsh scripts/device_facts.tcl``, 2026-12-23)
+
+   ====================================  ========  ==========  ==========  ==========
+   device, current                       figure    ss_cold     tt          ff_hot
+   ====================================  ========  ==========  ==========  ==========
+   tail 8/0.5 ng=2, 50 uA                Vgs (V)   0.469       0.409       0.329
+   tail 8/0.5 ng=2, 50 uA                gm/Id     12.6        11.9        9.8
+   pair 24/0.5 ng=6, 25 uA               Vgs (V)   0.364       0.295       0.191
+   pair 24/0.5 ng=6, 25 uA               gm/Id     22.6        20.8        16.9
+   diode load 8/0.5 ng=2, 15 uA          Vsg (V)   0.563       0.506       0.418
+   diode load 8/0.5 ng=2, 15 uA          gm/Id     11.8        11.2        9.9
+   ====================================  ========  ==========  ==========  ==========
+
+Consequences for the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Switches that must conduct at mid-rail (the VCM switches, the equaliser and the preamplifier reset) should be
+NMOS of 0.5 um or longer, where the ss_cold threshold is 0.30 V or less, against 0.48 V at minimum length.
+Leakage-critical NMOS stay at minimum length, because an NMOS of 0.35 to 1 um leaks five to seven times more at
+ff_hot. The figures contradict the plan in two places. A minimum-length NMOS leaks 4 to 7 nA/um at ff_hot, not the
+tens of nA/um (near 40 nA/um) assumed in the standby budget, so that budget is conservative for NMOS. The PMOS
+behaves the other way, with minimum length the leakiest at 8 nA/um and 0.18 um already three times lower, so
+PMOS devices that are off in sleep should be 0.18 um or longer. The NMOS A_VT matches the 3.9 mV um in the offset
+budget, while the PMOS figure is 2.44 mV um against the 2.2 mV um assumed, so the PMOS load terms grow by about
+10%. The diode load Vsg at ss_cold is 0.563 V, above the 0.53 V limit of the plan's headroom budget.
