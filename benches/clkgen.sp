@@ -12,7 +12,7 @@ rref ref_src vref 20
 
 * stimulus drivers on their own supply, so the figures cover the block alone
 vdrive drive 0 {vdd}
-vclk_src clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+vclk_src clk_src 0 pulse(0 {vdd} 4n 50p 50p 2.45n 5n)
 ven_src en_src 0 pwl(0 0 20n 0 20.05n {vdd})
 xclk1n clk_mid clk_src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xclk1p clk_mid clk_src drive drive sg13_lv_pmos w=2u l=0.13u ng=1
@@ -35,26 +35,26 @@ xleq eq 0 cparasitic C=130f
 xlsampb sampb 0 cparasitic C=160f
 xlcompb compb 0 cparasitic C=160f
 
-.tran 5p 51n
+.tran 5p 49.5n
 
-* edges of the last whole cycle, clk rising at 45.5 ns
-.meas tran clk_t when v(clk)='vdd/2' rise=1 td=45n
-.meas tran strobe_rise_t when v(strobe)='vdd/2' rise=1 td=45n
-.meas tran strobe_fall_t when v(strobe)='vdd/2' fall=1 td=45n
-.meas tran compb_rise_t when v(compb)='vdd/2' rise=1 td=45n
-.meas tran compb_fall_t when v(compb)='vdd/2' fall=1 td=45n
-.meas tran sampb_rise_t when v(sampb)='vdd/2' rise=1 td=45n
-.meas tran sampb_fall_t when v(sampb)='vdd/2' fall=1 td=45n
-.meas tran pdb_rise_t when v(pdb)='vdd/2' rise=1 td=45n
-.meas tran pdb_fall_t when v(pdb)='vdd/2' fall=1 td=45n
-.meas tran rst_rise_t when v(rst)='vdd/2' rise=1 td=45n
-.meas tran rst_fall_t when v(rst)='vdd/2' fall=1 td=45n
-.meas tran rstb_rise_t when v(rstb)='vdd/2' rise=1 td=45n
-.meas tran rstb_fall_t when v(rstb)='vdd/2' fall=1 td=45n
-.meas tran bot_rise_t when v(bot)='vdd/2' rise=1 td=45n
-.meas tran bot_fall_t when v(bot)='vdd/2' fall=1 td=45n
-.meas tran eq_rise_t when v(eq)='vdd/2' rise=1 td=45n
-.meas tran eq_fall_t when v(eq)='vdd/2' fall=1 td=45n
+* edges of the last whole cycle, clk rising at 44 ns
+.meas tran clk_t when v(clk)='vdd/2' rise=1 td=43.5n
+.meas tran strobe_rise_t when v(strobe)='vdd/2' rise=1 td=43.5n
+.meas tran strobe_fall_t when v(strobe)='vdd/2' fall=1 td=43.5n
+.meas tran compb_rise_t when v(compb)='vdd/2' rise=1 td=43.5n
+.meas tran compb_fall_t when v(compb)='vdd/2' fall=1 td=43.5n
+.meas tran sampb_rise_t when v(sampb)='vdd/2' rise=1 td=43.5n
+.meas tran sampb_fall_t when v(sampb)='vdd/2' fall=1 td=43.5n
+.meas tran pdb_rise_t when v(pdb)='vdd/2' rise=1 td=43.5n
+.meas tran pdb_fall_t when v(pdb)='vdd/2' fall=1 td=43.5n
+.meas tran rst_rise_t when v(rst)='vdd/2' rise=1 td=43.5n
+.meas tran rst_fall_t when v(rst)='vdd/2' fall=1 td=43.5n
+.meas tran rstb_rise_t when v(rstb)='vdd/2' rise=1 td=43.5n
+.meas tran rstb_fall_t when v(rstb)='vdd/2' fall=1 td=43.5n
+.meas tran bot_rise_t when v(bot)='vdd/2' rise=1 td=43.5n
+.meas tran bot_fall_t when v(bot)='vdd/2' fall=1 td=43.5n
+.meas tran eq_rise_t when v(eq)='vdd/2' rise=1 td=43.5n
+.meas tran eq_fall_t when v(eq)='vdd/2' fall=1 td=43.5n
 
 .meas tran strobe_rise_ns param='(strobe_rise_t - clk_t)*1e9'
 .meas tran strobe_fall_ns param='(strobe_fall_t - clk_t)*1e9'
@@ -78,10 +78,10 @@ xlcompb compb 0 cparasitic C=160f
 .meas tran gap_samp_comp_ns param='(compb_fall_t - sampb_rise_t)*1e9'
 
 * supply figures
-.meas tran power_w avg par('-(v(avdd)*i(vavdd) + v(vrail)*i(vrail_src) + v(vref)*i(vref_src))') from=25.5n to=50.5n
+.meas tran power_w avg par('-(v(avdd)*i(vavdd) + v(vrail)*i(vrail_src) + v(vref)*i(vref_src))') from=24n to=49n
 .meas tran power_mw param='power_w*1e3'
 .meas tran standby_a avg par('-(i(vavdd) + i(vrail_src) + i(vref_src))') from=10n to=20n
 .meas tran standby_ua param='standby_a*1e6'
-.meas tran vwell_min_v min v(vwell) from=25n to=51n
+.meas tran vwell_min_v min v(vwell) from=24n to=49.5n
 
 .end

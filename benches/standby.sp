@@ -4,8 +4,9 @@ standby current in sleep with the clock running, rail at 0, 0.95 and 1.30 V, wit
 
 ven en_set 0 0
 
-* rail absent, at its low end, at its high end: 150 ns each
-vrailset rail_set 0 pwl(0 0 150n 0 150.5n 0.95 300n 0.95 300.5n 1.30)
+* rail absent, at its low end and at its high end: one run each, from the operating point at that rail,
+* so that nodes left floating in sleep start from their leakage balance
+vrailset rail_set 0 dc 0
 
 * the same blocks wired as the top, each on its own sense sources (same netlist as droop_monitor)
 vsplit_rail rail split_rail 0
@@ -26,33 +27,72 @@ xsplit_array array_rail s_tap1 s_tap2 s_tap3 s_tap4 s_tap5 s_tap6 s_tap7 s_vcm s
 + s_bot s_eq s_pdb s_rst s_rstb s_strobe en s_code1 s_code2 s_code3 s_code4 s_code5 s_code6 s_code7
 + array_avdd avss comparator_array
 
-.tran 50p 450n 0 100p
-.save i(vavdd) i(vvref) i(vsrail) i(vsplit_avdd) i(vsplit_vref) i(vsense_ladder) i(vsense_bias) i(vsense_clk_avdd) i(vsense_clk_rail)
-.save i(vsense_clk_vref) i(vsense_array_avdd) i(vsense_array_rail) v(rail)
+.save i(vavdd) i(vvref) i(vsrail) i(vsplit_avdd) i(vsplit_vref) i(vsense_ladder) i(vsense_bias)
+.save i(vsense_clk_avdd) i(vsense_clk_rail) i(vsense_clk_vref) i(vsense_array_avdd) i(vsense_array_rail)
 
-* last 50 ns of each rail level: current drawn by the top alone (source minus the sense copy), uA
-.meas tran avdd_0 avg par('(-i(vavdd) - i(vsplit_avdd))*1e6') from=100n to=150n
-.meas tran vref_0 avg par('(-i(vvref) - i(vsplit_vref))*1e6') from=100n to=150n
-.meas tran rail_0 avg par('i(vsrail)*1e6') from=100n to=150n
-.meas tran avdd_095 avg par('(-i(vavdd) - i(vsplit_avdd))*1e6') from=250n to=300n
-.meas tran vref_095 avg par('(-i(vvref) - i(vsplit_vref))*1e6') from=250n to=300n
-.meas tran rail_095 avg par('i(vsrail)*1e6') from=250n to=300n
-.meas tran avdd_130 avg par('(-i(vavdd) - i(vsplit_avdd))*1e6') from=400n to=450n
-.meas tran vref_130 avg par('(-i(vvref) - i(vsplit_vref))*1e6') from=400n to=450n
-.meas tran rail_130 avg par('i(vsrail)*1e6') from=400n to=450n
+* current drawn by the top alone (source minus the sense copy) over the last 50 ns of 150 ns, uA
+.control
+* the meas results of each run live in that run's plot, so each total is kept in a variable
+alter vrailset dc = 0
+tran 50p 150n 0 100p
+let avdd = (-i(vavdd) - i(vsplit_avdd)) * 1e6
+let vref = (-i(vvref) - i(vsplit_vref)) * 1e6
+let rail = i(vsrail) * 1e6
+meas tran avdd_0 avg avdd from=100n to=150n
+meas tran vref_0 avg vref from=100n to=150n
+meas tran rail_0 avg rail from=100n to=150n
+let total = abs(avdd_0) + abs(vref_0) + abs(rail_0)
+set total_0 = "$&total"
+
+alter vrailset dc = 0.95
+tran 50p 150n 0 100p
+let avdd = (-i(vavdd) - i(vsplit_avdd)) * 1e6
+let vref = (-i(vvref) - i(vsplit_vref)) * 1e6
+let rail = i(vsrail) * 1e6
+meas tran avdd_095 avg avdd from=100n to=150n
+meas tran vref_095 avg vref from=100n to=150n
+meas tran rail_095 avg rail from=100n to=150n
+let total = abs(avdd_095) + abs(vref_095) + abs(rail_095)
+set total_095 = "$&total"
+
+alter vrailset dc = 1.30
+tran 50p 150n 0 100p
+let avdd = (-i(vavdd) - i(vsplit_avdd)) * 1e6
+let vref = (-i(vvref) - i(vsplit_vref)) * 1e6
+let rail = i(vsrail) * 1e6
+meas tran avdd_130 avg avdd from=100n to=150n
+meas tran vref_130 avg vref from=100n to=150n
+meas tran rail_130 avg rail from=100n to=150n
+let total = abs(avdd_130) + abs(vref_130) + abs(rail_130)
+set total_130 = "$&total"
+
+* breakdown per block, at the high rail
+let ladder = i(vsense_ladder) * 1e6
+let bias = i(vsense_bias) * 1e6
+let clkgen_avdd = i(vsense_clk_avdd) * 1e6
+let clkgen_rail = i(vsense_clk_rail) * 1e6
+let clkgen_vref = i(vsense_clk_vref) * 1e6
+let array_avdd = i(vsense_array_avdd) * 1e6
+let array_rail = i(vsense_array_rail) * 1e6
+meas tran ladder_ua avg ladder from=100n to=150n
+meas tran bias_ua avg bias from=100n to=150n
+meas tran clkgen_avdd_ua avg clkgen_avdd from=100n to=150n
+meas tran clkgen_rail_ua avg clkgen_rail from=100n to=150n
+meas tran clkgen_vref_ua avg clkgen_vref from=100n to=150n
+meas tran array_avdd_ua avg array_avdd from=100n to=150n
+meas tran array_rail_ua avg array_rail from=100n to=150n
 
 * worst of the three rail levels, every source counted by its magnitude
-.meas tran total_0 param='abs(avdd_0) + abs(vref_0) + abs(rail_0)'
-.meas tran total_095 param='abs(avdd_095) + abs(vref_095) + abs(rail_095)'
-.meas tran total_130 param='abs(avdd_130) + abs(vref_130) + abs(rail_130)'
-.meas tran current_ua param='max(total_0, max(total_095, total_130))'
-
-* breakdown per block at the high rail
-.meas tran ladder_ua avg par('i(vsense_ladder)*1e6') from=400n to=450n
-.meas tran bias_ua avg par('i(vsense_bias)*1e6') from=400n to=450n
-.meas tran clkgen_avdd_ua avg par('i(vsense_clk_avdd)*1e6') from=400n to=450n
-.meas tran clkgen_rail_ua avg par('i(vsense_clk_rail)*1e6') from=400n to=450n
-.meas tran clkgen_vref_ua avg par('i(vsense_clk_vref)*1e6') from=400n to=450n
-.meas tran array_avdd_ua avg par('i(vsense_array_avdd)*1e6') from=400n to=450n
-.meas tran array_rail_ua avg par('i(vsense_array_rail)*1e6') from=400n to=450n
+let total_0 = $total_0
+let total_095 = $total_095
+let total_130 = $total_130
+let current_ua = total_0
+if total_095 > current_ua
+  let current_ua = total_095
+end
+if total_130 > current_ua
+  let current_ua = total_130
+end
+print total_0 total_095 total_130 current_ua
+.endc
 .end

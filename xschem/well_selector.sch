@@ -10,7 +10,7 @@ C {iopin.sym} -600 -340 0 0 {name=p3 lab=VREF}
 C {iopin.sym} -600 -310 0 0 {name=p4 lab=VWELL}
 C {iopin.sym} -600 -280 0 0 {name=p5 lab=AVSS}
 T {avdd present} 0 -400 0 0 0.3 0.3 {}
-T {weak pmos, so the gate reads low whenever avdd is within a threshold of vwell} 0 -370 0 0 0.2 0.2 {}
+T {minimum size, the gate reads low whenever avdd is up} 0 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=GATE}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=AVDD}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 220 -270 0 0 {name=l7 lab=GATE}
 C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=VWELL}
 T {avdd switch} 0 -100 0 0 0.3 0.3 {}
 T {carries the line drivers' 80 uA average, on whenever avdd is up} 0 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=AVDD}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=GATE}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=VWELL}
@@ -51,10 +51,10 @@ C {lab_pin.sym} 580 300 0 0 {name=l26 lab=VRAIL}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=VWELL}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=VWELL}
 T {decoupling} 0 500 0 0 0.3 0.3 {}
-T {4.8 pf holds the dent from one 160 ff line edge near 30 mV} 0 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {9.4 pf keeps the dent from the 160 ff line edges near 40 mv} 0 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l29 lab=VWELL}
 C {lab_pin.sym} 0 630 0 0 {name=l30 lab=AVSS}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C2 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l31 lab=VWELL}
 C {lab_pin.sym} 200 630 0 0 {name=l32 lab=AVSS}
