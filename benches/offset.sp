@@ -4,9 +4,9 @@ static offset of the seven comparators: rail staircase across every threshold, m
 
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
 
-* staircase of 3 mV a clock from 0.996 V, stepped 3.0 ns after clk rises, 100 ps edges
+* staircase of 3 mV a clock from 0.996 V, stepped 3.5 ns after clk rises, 100 ps edges
 * 70 steps reach 1.203 V, past the top threshold by 28 mV
-.param rstart=0.996 rstep=3m tfirst=67.95n
+.param rstart=0.996 rstep=3m tfirst=68.45n
 brailset rail_set 0 v = 'rstart + rstep * (floor(max(0, time - tfirst) / 5n)
 + + min(1, (max(0, time - tfirst) - 5n * floor(max(0, time - tfirst) / 5n)) / 100p))'
 

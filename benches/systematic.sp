@@ -5,8 +5,8 @@ systematic offset of the seven comparators at nominal devices: 0.5 mV staircase 
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
 
 * eleven levels per comparator, threshold - 2.5 mV to + 2.5 mV in 0.5 mV steps, one a clock,
-* stepped 3.0 ns after clk rises; level n of the sequence lies in window floor(n / 11)
-.param tfirst=67.95n
+* stepped 3.5 ns after clk rises; level n of the sequence lies in window floor(n / 11)
+.param tfirst=68.45n
 .func stair(n) {vref * (41 + floor(n / 11)) / 48 - 2.5m + 0.5m * (n - 11 * floor(n / 11))}
 brailset rail_set 0 v = 'stair(floor(max(0, time - tfirst) / 5n))
 + + (stair(floor(max(0, time - tfirst) / 5n) + 1) - stair(floor(max(0, time - tfirst) / 5n)))
