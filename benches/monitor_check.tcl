@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Reads the monitor bench's waveform table and prints code_errors, recovery_errors and wake_ns.
-# usage: tclsh benches/monitor_check.tcl ?table?   (default $SIGNOFF_DIR/monitor.txt; needs SIGNOFF_VREF)
+# usage: tclsh benches/monitor_check.tcl ?table?   (default $SIGNOFF_DIR/monitor.txt)
+# thresholds are (40 + k) / 48 of the VREF pin, taken at each strobe
 
 namespace eval monitor {
     # cycle timing after clk rises, ns
@@ -29,7 +30,7 @@ proc monitor::read_table {path} {
     close $channel
 
     set header [lindex $lines 0]
-    set wanted {time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)}
+    set wanted {time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vref)}
     set columns {}
     foreach name $wanted {
         set index [lsearch -exact $header $name]
@@ -100,7 +101,7 @@ proc monitor::value_at {rows column time} {
     fail "time [format %.3f [expr {$time * 1e9}]] ns lies beyond the table"
 }
 
-proc monitor::check {rows vref} {
+proc monitor::check {rows} {
     variable strobe
     variable valid
     variable wake_limit
@@ -121,11 +122,6 @@ proc monitor::check {rows vref} {
     set enable [lindex $enables 0]
     set end [lindex $rows end 0]
 
-    set thresholds {}
-    for {set k 1} {$k <= 7} {incr k} {
-        lappend thresholds [expr {$vref * (40 + $k) / 48.0}]
-    }
-
     # one cycle per clock edge after enable whose whole window lies in the table
     set cycles {}
     for {set n 0} {$n < [llength $clocks] - 1} {incr n} {
@@ -135,6 +131,11 @@ proc monitor::check {rows vref} {
             continue
         }
         set rail [value_at $rows 3 [expr {$start + $strobe * 1e-9}]]
+        set vref [value_at $rows 11 [expr {$start + $strobe * 1e-9}]]
+        set thresholds {}
+        for {set k 1} {$k <= 7} {incr k} {
+            lappend thresholds [expr {$vref * (40 + $k) / 48.0}]
+        }
         set margins {}
         set expected {}
         foreach threshold $thresholds {
@@ -252,9 +253,6 @@ proc monitor::check {rows vref} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {![info exists env(SIGNOFF_VREF)]} {
-        monitor::fail "SIGNOFF_VREF is not set"
-    }
     if {[llength $argv] > 0} {
         set table [lindex $argv 0]
     } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -262,5 +260,5 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     } else {
         monitor::fail "no table given and SIGNOFF_DIR is not set"
     }
-    monitor::check [monitor::read_table $table] $env(SIGNOFF_VREF)
+    monitor::check [monitor::read_table $table]
 }

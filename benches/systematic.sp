@@ -5,38 +5,39 @@ systematic offset of the seven comparators at nominal devices: 0.5 mV staircase 
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
 
 * eleven levels per comparator, threshold - 2.5 mV to + 2.5 mV in 0.5 mV steps, one a clock,
-* stepped 3.5 ns after clk rises; level n of the sequence lies in window floor(n / 11)
-.param tfirst=68.45n
+* stepped 3.15 ns after the clock source rises; level n of the sequence lies in window floor(n / 11)
+.param tfirst=68.10n
 .func stair(n) {vref * (41 + floor(n / 11)) / 48 - 2.5m + 0.5m * (n - 11 * floor(n / 11))}
 brailset rail_set 0 v = 'stair(floor(max(0, time - tfirst) / 5n))
 + + (stair(floor(max(0, time - tfirst) / 5n) + 1) - stair(floor(max(0, time - tfirst) / 5n)))
 + * min(1, (max(0, time - tfirst) - 5n * floor(max(0, time - tfirst) / 5n)) / 100p)'
 
 .tran 10p 460n 0 50p
-.save v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.save v(rail) v(vref) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
-* each code rises once, in its own window; the threshold lies half a step below the level it rose on
-.meas tran t1 when v(code1)='vdd/2' rise=1 td=60n
-.meas tran t2 when v(code2)='vdd/2' rise=1 td=60n
-.meas tran t3 when v(code3)='vdd/2' rise=1 td=60n
-.meas tran t4 when v(code4)='vdd/2' rise=1 td=60n
-.meas tran t5 when v(code5)='vdd/2' rise=1 td=60n
-.meas tran t6 when v(code6)='vdd/2' rise=1 td=60n
-.meas tran t7 when v(code7)='vdd/2' rise=1 td=60n
-.meas tran r1 find v(rail) at=t1
-.meas tran r2 find v(rail) at=t2
-.meas tran r3 find v(rail) at=t3
-.meas tran r4 find v(rail) at=t4
-.meas tran r5 find v(rail) at=t5
-.meas tran r6 find v(rail) at=t6
-.meas tran r7 find v(rail) at=t7
-.meas tran s1_mv param='(r1 - 0.25m - vref * 41 / 48) * 1000'
-.meas tran s2_mv param='(r2 - 0.25m - vref * 42 / 48) * 1000'
-.meas tran s3_mv param='(r3 - 0.25m - vref * 43 / 48) * 1000'
-.meas tran s4_mv param='(r4 - 0.25m - vref * 44 / 48) * 1000'
-.meas tran s5_mv param='(r5 - 0.25m - vref * 45 / 48) * 1000'
-.meas tran s6_mv param='(r6 - 0.25m - vref * 46 / 48) * 1000'
-.meas tran s7_mv param='(r7 - 0.25m - vref * 47 / 48) * 1000'
+* each code rises once, in its own window; the threshold lies half a step below the level it rose on,
+* taken against the VREF pin
+.meas tran r1 find v(rail) when v(code1)='vdd/2' rise=1 td=60n
+.meas tran q1 find v(vref) when v(code1)='vdd/2' rise=1 td=60n
+.meas tran r2 find v(rail) when v(code2)='vdd/2' rise=1 td=60n
+.meas tran q2 find v(vref) when v(code2)='vdd/2' rise=1 td=60n
+.meas tran r3 find v(rail) when v(code3)='vdd/2' rise=1 td=60n
+.meas tran q3 find v(vref) when v(code3)='vdd/2' rise=1 td=60n
+.meas tran r4 find v(rail) when v(code4)='vdd/2' rise=1 td=60n
+.meas tran q4 find v(vref) when v(code4)='vdd/2' rise=1 td=60n
+.meas tran r5 find v(rail) when v(code5)='vdd/2' rise=1 td=60n
+.meas tran q5 find v(vref) when v(code5)='vdd/2' rise=1 td=60n
+.meas tran r6 find v(rail) when v(code6)='vdd/2' rise=1 td=60n
+.meas tran q6 find v(vref) when v(code6)='vdd/2' rise=1 td=60n
+.meas tran r7 find v(rail) when v(code7)='vdd/2' rise=1 td=60n
+.meas tran q7 find v(vref) when v(code7)='vdd/2' rise=1 td=60n
+.meas tran s1_mv param='(r1 - 0.25m - q1 * 41 / 48) * 1000'
+.meas tran s2_mv param='(r2 - 0.25m - q2 * 42 / 48) * 1000'
+.meas tran s3_mv param='(r3 - 0.25m - q3 * 43 / 48) * 1000'
+.meas tran s4_mv param='(r4 - 0.25m - q4 * 44 / 48) * 1000'
+.meas tran s5_mv param='(r5 - 0.25m - q5 * 45 / 48) * 1000'
+.meas tran s6_mv param='(r6 - 0.25m - q6 * 46 / 48) * 1000'
+.meas tran s7_mv param='(r7 - 0.25m - q7 * 47 / 48) * 1000'
 .meas tran worst_mv param='max(max(max(abs(s1_mv), abs(s2_mv)), max(abs(s3_mv), abs(s4_mv))),
 + max(max(abs(s5_mv), abs(s6_mv)), abs(s7_mv)))'
 .end

@@ -9,12 +9,12 @@ set work [makeDirectory monitor_check]
 # stepped 3.0 ns after clk rises; codes follow the rail decided at each strobe after a given delay
 proc table {name rails args} {
     global work
-    array set option {delay 0.5 enable 21.0 wrong {} header {} garble {} step 0.05}
+    array set option {delay 0.5 enable 21.0 wrong {} header {} garble {} step 0.05 vref 1.2}
     array set option $args
     set vdd 1.2
     set thresholds {}
     for {set k 1} {$k <= 7} {incr k} {
-        lappend thresholds [expr {1.2 * (40 + $k) / 48.0}]
+        lappend thresholds [expr {$option(vref) * (40 + $k) / 48.0}]
     }
     set cycles [llength $rails]
     set end [expr {5.0 * $cycles + 0.5}]
@@ -23,7 +23,7 @@ proc table {name rails args} {
     if {$option(header) ne {}} {
         puts $channel $option(header)
     } else {
-        puts $channel "time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)"
+        puts $channel "time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(vref)"
     }
     set count [expr {int(round($end / $option(step)))}]
     for {set i 0} {$i <= $count} {incr i} {
@@ -49,6 +49,7 @@ proc table {name rails args} {
             }
             lappend row [expr {$bit ? $vdd : 0.0}]
         }
+        lappend row $option(vref)
         if {$option(garble) ne {} && abs($t - 100.0) < 1e-6} {
             set row [lreplace $row 3 3 $option(garble)]
         }
@@ -58,9 +59,8 @@ proc table {name rails args} {
     return $path
 }
 
-proc run_checker {path {vref 1.2}} {
-    global checker env
-    set env(SIGNOFF_VREF) $vref
+proc run_checker {path} {
+    global checker
     set status [catch {exec tclsh $checker $path 2>@1} output]
     return [list $status $output]
 }
@@ -124,7 +124,7 @@ test missing-file {a missing table fails} -body {
 } -result 1
 
 test missing-column {a table without a code column fails} -body {
-    set path [table nocode.txt $rails header "time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(codeX)"]
+    set path [table nocode.txt $rails header "time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(codeX) v(vref)"]
     lindex [run_checker $path] 0
 } -result 1
 
@@ -140,10 +140,16 @@ test no-recovery-case {a sequence without an overdrive recovery case fails} -bod
     lindex [run_checker [table norecovery.txt [concat $wake $sweep]]] 0
 } -result 1
 
-test no-vref {the reference level must be given} -body {
-    global env checker
-    unset -nocomplain env(SIGNOFF_VREF)
-    catch {exec tclsh $checker [file join $work clean.txt] 2>@1}
+test low-reference {thresholds follow the VREF pin: a 1 % low reference moves comparator 4 below 1.095 V} -body {
+    # 0.99 x 1.100 V = 1.089 V, so 1.095 V reads 0001111 where it read 0000111
+    set path [table lowref.txt [concat $wake 1.095 1.245 1.084 1.105] vref 1.188]
+    lassign [run_checker $path] status output
+    list $status [regexp {rail 1.0950 V  code 0001111  expected 0001111  ok} $output]
+} -result {0 1}
+
+test missing-reference {a table without the VREF pin fails} -body {
+    set path [table noref.txt $rails header "time v(clk) v(en) v(rail) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)"]
+    lindex [run_checker $path] 0
 } -result 1
 
 set failed $::tcltest::numTests(Failed)
