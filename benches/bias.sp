@@ -1,13 +1,13 @@
-bias generator under 14 switched preamp tails and seven sampler kicks
+bias generator with seven clocked slices as its load
 
 .subckt driver in out vhigh vlow
 xmn out in vlow vlow sg13_lv_nmos w=2u l=0.13u ng=1
 xmp out in vhigh vhigh sg13_lv_pmos w=4u l=0.13u ng=1
 .ends driver
 
-* supplies, ramped from zero in the start-up run and steady in the clocked run
-.param supply_start=0 clock_start=10u
-vsupply supply 0 pwl(0 {supply_start*vdd} 1u {vdd})
+* supplies
+.param ramp=1 clocked=0 enable_time=5n
+vsupply supply 0 pwl(0 {(1-ramp)*vdd} 1u {vdd})
 rsupply supply avdd 0.5
 vbias_supply avdd avdd_bias 0
 vwell well 0 1.32
@@ -17,18 +17,21 @@ rrail rail_source rail 2
 vtap_source tap_source 0 1.025
 rtap tap_source tap 100
 
-* enable through a kit inverter, low from 1.10 us to 1.20 us
-ven en_in 0 pwl(0 0 1.1u 0 1.10005u {vdd} 1.2u {vdd} 1.20005u 0)
+* enable follows the supply in the ramp run and falls at 1.10 us for the sleep current,
+* in the clocked run it steps up at enable_time
+ven en_in 0 pwl(0 {clocked*vdd} {enable_time} {clocked*vdd} {enable_time+50p} 0 1.1u 0 1.10005u {vdd})
 xen_driver en_in en avdd 0 driver
 
-* phases through kit inverters, held with the preamps on until the clock starts
-vpdb pdb_in 0 pulse(0 {vdd} {clock_start+0.45e-9} 50p 50p 2.05n 5n)
-vrst rst_in 0 pulse({vdd} 0 {clock_start+0.45e-9} 50p 50p 2.05n 5n)
-vrstb rstb_in 0 pulse(0 {vdd} {clock_start+0.45e-9} 50p 50p 2.05n 5n)
-vbot bot_in 0 pulse({vdd} 0 {clock_start+0.45e-9} 50p 50p 2.40n 5n)
-veq eq_in 0 pulse({vdd} 0 {clock_start+0.45e-9} 50p 50p 2.45n 5n)
-vsampb sampb_in 0 pulse(0 1.32 {clock_start+0.45e-9} 50p 50p 2.55n 5n)
-vcompb compb_in 0 pulse(1.32 0 {clock_start+0.35e-9} 50p 50p 2.75n 5n)
+* phases held as at 2.6 ns of the cycle in the ramp run (preamps on, bottom plates on vcm),
+* and running from their sleep values at enable_time in the clocked run
+.param t0=enable_time
+vpdb pdb_in 0 pulse({clocked*vdd} 0 {t0+2.55n} 50p 50p 2.85n 5n)
+vrst rst_in 0 pulse({vdd} {(1-clocked)*vdd} {t0+0.45n} 50p 50p 2.05n 5n)
+vrstb rstb_in 0 pulse(0 {clocked*vdd} {t0+0.45n} 50p 50p 2.05n 5n)
+vbot bot_in 0 pulse({clocked*vdd} 0 {t0+0.45n} 50p 50p 2.40n 5n)
+veq eq_in 0 pulse({clocked*vdd} 0 {t0+0.45n} 50p 50p 2.45n 5n)
+vsampb sampb_in 0 pulse({(1-clocked)*1.32} 1.32 {t0+0.45n} 50p 50p 2.55n 5n)
+vcompb compb_in 0 pulse(0 {clocked*1.32} {t0+3.15n} 50p 50p 2.15n 5n)
 xpdb_driver pdb_in pdb avdd 0 driver
 xrst_driver rst_in rst avdd 0 driver
 xrstb_driver rstb_in rstb avdd 0 driver
@@ -37,152 +40,210 @@ xeq_driver eq_in eq avdd 0 driver
 xsampb_driver sampb_in sampb vwell 0 driver
 xcompb_driver compb_in compb vwell 0 driver
 
+* phase lines along the array
+xwsampb sampb 0 cparasitic C=50f
+xwcompb compb 0 cparasitic C=50f
+xwbot bot 0 cparasitic C=50f
+xweq eq 0 cparasitic C=50f
+xwpdb pdb 0 cparasitic C=50f
+xwrst rst 0 cparasitic C=50f
+xwrstb rstb 0 cparasitic C=50f
+
 * device under test
 xbias en vbn vcm avdd_bias 0 bias
 xwvbn vbn 0 cparasitic C=60f
 xwvcm vcm 0 cparasitic C=60f
 
-* fourteen preamps with inputs at vcm, tail current of the first sensed at its source
+* seven slices, each latch replaced by its estimated input load
+* slice 1 has the tap on both plates and is the one sensed. The other six see the rail 0.275 V
+* above the tap, which gives the largest kick into vcm.
 vtail_sense avss_sensed 0 0
-xpre1 vcm vcm out1p out1n vbn pdb rst rstb avdd avss_sensed preamp
-xpre2 vcm vcm out2p out2n vbn pdb rst rstb avdd 0 preamp
-xpre3 vcm vcm out3p out3n vbn pdb rst rstb avdd 0 preamp
-xpre4 vcm vcm out4p out4n vbn pdb rst rstb avdd 0 preamp
-xpre5 vcm vcm out5p out5n vbn pdb rst rstb avdd 0 preamp
-xpre6 vcm vcm out6p out6n vbn pdb rst rstb avdd 0 preamp
-xpre7 vcm vcm out7p out7n vbn pdb rst rstb avdd 0 preamp
-xpre8 vcm vcm out8p out8n vbn pdb rst rstb avdd 0 preamp
-xpre9 vcm vcm out9p out9n vbn pdb rst rstb avdd 0 preamp
-xpre10 vcm vcm out10p out10n vbn pdb rst rstb avdd 0 preamp
-xpre11 vcm vcm out11p out11n vbn pdb rst rstb avdd 0 preamp
-xpre12 vcm vcm out12p out12n vbn pdb rst rstb avdd 0 preamp
-xpre13 vcm vcm out13p out13n vbn pdb rst rstb avdd 0 preamp
-xpre14 vcm vcm out14p out14n vbn pdb rst rstb avdd 0 preamp
-xwout1p out1p 0 cparasitic C=5f
-xwout1n out1n 0 cparasitic C=5f
-xwout2p out2p 0 cparasitic C=5f
-xwout2n out2n 0 cparasitic C=5f
-xwout3p out3p 0 cparasitic C=5f
-xwout3n out3n 0 cparasitic C=5f
-xwout4p out4p 0 cparasitic C=5f
-xwout4n out4n 0 cparasitic C=5f
-xwout5p out5p 0 cparasitic C=5f
-xwout5n out5n 0 cparasitic C=5f
-xwout6p out6p 0 cparasitic C=5f
-xwout6n out6n 0 cparasitic C=5f
-xwout7p out7p 0 cparasitic C=5f
-xwout7n out7n 0 cparasitic C=5f
-xwout8p out8p 0 cparasitic C=5f
-xwout8n out8n 0 cparasitic C=5f
-xwout9p out9p 0 cparasitic C=5f
-xwout9n out9n 0 cparasitic C=5f
-xwout10p out10p 0 cparasitic C=5f
-xwout10n out10n 0 cparasitic C=5f
-xwout11p out11p 0 cparasitic C=5f
-xwout11n out11n 0 cparasitic C=5f
-xwout12p out12p 0 cparasitic C=5f
-xwout12n out12n 0 cparasitic C=5f
-xwout13p out13p 0 cparasitic C=5f
-xwout13n out13n 0 cparasitic C=5f
-xwout14p out14p 0 cparasitic C=5f
-xwout14n out14n 0 cparasitic C=5f
-
-* seven samplers kicking vcm, rail 0.275 V above the tap for the largest charge
-xs1 rail tap x1p x1n vcm vwell sampb compb bot eq avdd 0 sampler
+xs1 tap tap x1p x1n vcm vwell sampb compb bot eq avdd 0 sampler
+xpa1 x1p x1n a1p a1n vbn pdb rst rstb avdd avss_sensed preamp
+xpb1 a1p a1n b1p b1n vbn pdb rst rstb avdd 0 preamp
+xwx1p x1p 0 cparasitic C=5f
+xwx1n x1n 0 cparasitic C=5f
+xwa1p a1p 0 cparasitic C=5f
+xwa1n a1n 0 cparasitic C=5f
+xwb1p b1p 0 cparasitic C=20f
+xwb1n b1n 0 cparasitic C=20f
 xs2 rail tap x2p x2n vcm vwell sampb compb bot eq avdd 0 sampler
+xpa2 x2p x2n a2p a2n vbn pdb rst rstb avdd 0 preamp
+xpb2 a2p a2n b2p b2n vbn pdb rst rstb avdd 0 preamp
+xwx2p x2p 0 cparasitic C=5f
+xwx2n x2n 0 cparasitic C=5f
+xwa2p a2p 0 cparasitic C=5f
+xwa2n a2n 0 cparasitic C=5f
+xwb2p b2p 0 cparasitic C=20f
+xwb2n b2n 0 cparasitic C=20f
 xs3 rail tap x3p x3n vcm vwell sampb compb bot eq avdd 0 sampler
+xpa3 x3p x3n a3p a3n vbn pdb rst rstb avdd 0 preamp
+xpb3 a3p a3n b3p b3n vbn pdb rst rstb avdd 0 preamp
+xwx3p x3p 0 cparasitic C=5f
+xwx3n x3n 0 cparasitic C=5f
+xwa3p a3p 0 cparasitic C=5f
+xwa3n a3n 0 cparasitic C=5f
+xwb3p b3p 0 cparasitic C=20f
+xwb3n b3n 0 cparasitic C=20f
 xs4 rail tap x4p x4n vcm vwell sampb compb bot eq avdd 0 sampler
+xpa4 x4p x4n a4p a4n vbn pdb rst rstb avdd 0 preamp
+xpb4 a4p a4n b4p b4n vbn pdb rst rstb avdd 0 preamp
+xwx4p x4p 0 cparasitic C=5f
+xwx4n x4n 0 cparasitic C=5f
+xwa4p a4p 0 cparasitic C=5f
+xwa4n a4n 0 cparasitic C=5f
+xwb4p b4p 0 cparasitic C=20f
+xwb4n b4n 0 cparasitic C=20f
 xs5 rail tap x5p x5n vcm vwell sampb compb bot eq avdd 0 sampler
+xpa5 x5p x5n a5p a5n vbn pdb rst rstb avdd 0 preamp
+xpb5 a5p a5n b5p b5n vbn pdb rst rstb avdd 0 preamp
+xwx5p x5p 0 cparasitic C=5f
+xwx5n x5n 0 cparasitic C=5f
+xwa5p a5p 0 cparasitic C=5f
+xwa5n a5n 0 cparasitic C=5f
+xwb5p b5p 0 cparasitic C=20f
+xwb5n b5n 0 cparasitic C=20f
 xs6 rail tap x6p x6n vcm vwell sampb compb bot eq avdd 0 sampler
+xpa6 x6p x6n a6p a6n vbn pdb rst rstb avdd 0 preamp
+xpb6 a6p a6n b6p b6n vbn pdb rst rstb avdd 0 preamp
+xwx6p x6p 0 cparasitic C=5f
+xwx6n x6n 0 cparasitic C=5f
+xwa6p a6p 0 cparasitic C=5f
+xwa6n a6n 0 cparasitic C=5f
+xwb6p b6p 0 cparasitic C=20f
+xwb6n b6n 0 cparasitic C=20f
 xs7 rail tap x7p x7n vcm vwell sampb compb bot eq avdd 0 sampler
-xwx1p x1p 0 cparasitic C=35f
-xwx1n x1n 0 cparasitic C=35f
-xwx2p x2p 0 cparasitic C=35f
-xwx2n x2n 0 cparasitic C=35f
-xwx3p x3p 0 cparasitic C=35f
-xwx3n x3n 0 cparasitic C=35f
-xwx4p x4p 0 cparasitic C=35f
-xwx4n x4n 0 cparasitic C=35f
-xwx5p x5p 0 cparasitic C=35f
-xwx5n x5n 0 cparasitic C=35f
-xwx6p x6p 0 cparasitic C=35f
-xwx6n x6n 0 cparasitic C=35f
-xwx7p x7p 0 cparasitic C=35f
-xwx7n x7n 0 cparasitic C=35f
+xpa7 x7p x7n a7p a7n vbn pdb rst rstb avdd 0 preamp
+xpb7 a7p a7n b7p b7n vbn pdb rst rstb avdd 0 preamp
+xwx7p x7p 0 cparasitic C=5f
+xwx7n x7n 0 cparasitic C=5f
+xwa7p a7p 0 cparasitic C=5f
+xwa7n a7n 0 cparasitic C=5f
+xwb7p b7p 0 cparasitic C=20f
+xwb7n b7n 0 cparasitic C=20f
 
 .control
-save v(avdd) v(vbn) v(vcm) i(vbias_supply) @n.xpre1.xm4.nsg13_lv_nmos[ids]
+save v(avdd) v(vbn) v(vcm) i(vbias_supply) @n.xpa1.xm4.nsg13_lv_nmos[ids]
 
-* start-up run: supply ramp, then sleep, then an enable step, preamps held on
-tran 100p 1.3u
-let tail = @n.xpre1.xm4.nsg13_lv_nmos[ids]
+* supply ramp with the phases held, then sleep
+tran 100p 1.2u
+let tail = @n.xpa1.xm4.nsg13_lv_nmos[ids]
 meas tran supply_v find v(avdd) at=1.09u
-meas tran tail_ua find tail at=1.09u
-meas tran tail_after_step find tail at=1.299u
+meas tran tail_dc find tail at=1.09u
 meas tran vbn_v find v(vbn) at=1.09u
 meas tran vcm_v find v(vcm) at=1.09u
 meas tran sleep_current avg i(vbias_supply) from=1.16u to=1.2u
-
-* last time outside 1% of the settled current after the ramp ends and after the enable step
-let outside = abs(tail - tail_ua) gt 0.01*tail_ua
+let outside = abs(tail - tail_dc) gt 0.01*tail_dc
 let ramp_window = (time ge 1u) and (time le 1.09u)
-let step_window = (time ge 1.2u) and (time le 1.3u)
 let ramp_ns = (vecmax(outside*ramp_window*time) - 1u)*1e9
-let step_ns = (vecmax(outside*step_window*time) - 1.2u)*1e9
+if ramp_ns lt 0
+  let ramp_ns = 0
+end
+let standby_ua = 1e6*sleep_current
+let tail_ua = 1e6*tail_dc
+print ramp_ns standby_ua tail_ua vbn_v vcm_v
+set held_tail = "$&tail_dc"
+set held_vcm = "$&vcm_v"
+set ramp_time = "$&ramp_ns"
+
+* enable step with the cycle running from the first clock edge, 30 cycles
+alterparam ramp=0
+alterparam clocked=1
+reset
+save v(avdd) v(vcm) i(vbias_supply) @n.xpa1.xm4.nsg13_lv_nmos[ids]
+tran 20p 160n
+let tail_dc = $held_tail
+let vcm_held = $held_vcm
+let ramp_ns = $ramp_time
+let tail = @n.xpa1.xm4.nsg13_lv_nmos[ids]
+let cycles = 30
+let sample_time = vector(2*cycles)
+let sample_tail = vector(2*cycles)
+let sample_vcm = vector(cycles)
+let cycle = 0
+while cycle lt cycles
+  let t315 = 5n + 5n*cycle + 3.15n
+  let t510 = t315 + 1.95n
+  let t290 = t315 - 0.25n
+  meas tran i315 find tail at=$&t315
+  meas tran i510 find tail at=$&t510
+  meas tran v290 find v(vcm) at=$&t290
+  let sample_time[2*cycle] = t315
+  let sample_time[2*cycle+1] = t510
+  let sample_tail[2*cycle] = i315
+  let sample_tail[2*cycle+1] = i510
+  let sample_vcm[cycle] = v290
+  let cycle = cycle + 1
+end
+
+* each sample against the mean of its own phase over the last three cycles
+let final315 = (sample_tail[54] + sample_tail[56] + sample_tail[58])/3
+let final510 = (sample_tail[55] + sample_tail[57] + sample_tail[59])/3
+let final_vcm = (sample_vcm[27] + sample_vcm[28] + sample_vcm[29])/3
+let deviation = vector(2*cycles)
+let cycle = 0
+while cycle lt cycles
+  let deviation[2*cycle] = abs(sample_tail[2*cycle]/final315 - 1)
+  let deviation[2*cycle+1] = abs(sample_tail[2*cycle+1]/final510 - 1)
+  let cycle = cycle + 1
+end
+
+* the 1% crossing, interpolated between the last sample outside and the next
+let last_out = -1
+let index = 0
+while index lt 2*cycles
+  if deviation[index] gt 0.01
+    let last_out = index
+  end
+  let index = index + 1
+end
+let step_ns = 0
+if last_out eq 2*cycles - 1
+  let step_ns = 1e9*(sample_time[last_out] - 5n)
+end
+if last_out ge 0 and last_out lt 2*cycles - 1
+  let following = last_out + 1
+  let fraction = (deviation[last_out] - 0.01)/(deviation[last_out] - deviation[following])
+  let step_ns = 1e9*(sample_time[last_out] + fraction*(sample_time[following] - sample_time[last_out]) - 5n)
+end
 let startup_ns = step_ns
 if ramp_ns gt step_ns
   let startup_ns = ramp_ns
 end
-if startup_ns lt 0
-  let startup_ns = 0
-end
-let standby_ua = 1e6*sleep_current
-let tail_step_pct = 100*(tail_after_step - tail_ua)/tail_ua
-let tail_ua = 1e6*tail_ua
-print ramp_ns step_ns startup_ns tail_step_pct standby_ua vbn_v vcm_v tail_ua
 
-* clocked run from the operating point, thirty cycles
-alterparam supply_start=1
-alterparam clock_start=1n
-reset
-save v(avdd) v(vbn) v(vcm) i(vbias_supply) @n.xpre1.xm4.nsg13_lv_nmos[ids]
-tran 20p 151n
-let clocked_tail = @n.xpre1.xm4.nsg13_lv_nmos[ids]
-meas tran clocked_supply find v(avdd) at=0.9n
-meas tran tail_dc find clocked_tail at=0.9n
-meas tran vcm_dc find v(vcm) at=0.9n
+* vcm at the sampling instant within 10 mV of its clocked value
+let vcm_ns = 0
+let cycle = 0
+while cycle lt cycles
+  if abs(sample_vcm[cycle] - final_vcm) gt 0.01
+    let vcm_ns = 1e9*(sample_time[2*cycle] - 0.25n - 5n)
+  end
+  let cycle = cycle + 1
+end
+
+* steady clocked figures from the last three cycles against the held dc state
 let dev315 = 0
 let dev510 = 0
 let vcm_dev = 0
-let vcm_kick = 0
-foreach cycle 27 28 29
-  let t290 = 1n + $cycle*5n - 5n + 2.90n
-  let t295 = t290 + 0.05n
-  let t315 = t290 + 0.25n
-  let t510 = t290 + 2.2n
-  meas tran i315 find clocked_tail at=$&t315
-  meas tran i510 find clocked_tail at=$&t510
-  meas tran v290 find v(vcm) at=$&t290
-  meas tran v295 find v(vcm) at=$&t295
-  if abs(i315 - tail_dc) gt dev315
-    let dev315 = abs(i315 - tail_dc)
+let cycle = 27
+while cycle lt cycles
+  if abs(sample_tail[2*cycle] - tail_dc) gt dev315
+    let dev315 = abs(sample_tail[2*cycle] - tail_dc)
   end
-  if abs(i510 - tail_dc) gt dev510
-    let dev510 = abs(i510 - tail_dc)
+  if abs(sample_tail[2*cycle+1] - tail_dc) gt dev510
+    let dev510 = abs(sample_tail[2*cycle+1] - tail_dc)
   end
-  if abs(v290 - vcm_dc) gt vcm_dev
-    let vcm_dev = abs(v290 - vcm_dc)
+  if abs(sample_vcm[cycle] - vcm_held) gt vcm_dev
+    let vcm_dev = abs(sample_vcm[cycle] - vcm_held)
   end
-  if abs(v295 - vcm_dc) gt vcm_kick
-    let vcm_kick = abs(v295 - vcm_dc)
-  end
+  let cycle = cycle + 1
 end
 let tail_dev_315_pct = 100*dev315/tail_dc
 let tail_dev_510_pct = 100*dev510/tail_dc
 let vcm_err_mv = 1e3*vcm_dev
-let vcm_kick_mv = 1e3*vcm_kick
-meas tran bias_current avg i(vbias_supply) from=141n to=151n
+meas tran clocked_supply avg v(avdd) from=150n to=160n
+meas tran bias_current avg i(vbias_supply) from=150n to=160n
 let power_mw = 1e3*bias_current*clocked_supply
-print tail_dev_315_pct tail_dev_510_pct vcm_err_mv vcm_kick_mv power_mw
+print step_ns startup_ns vcm_ns tail_dev_315_pct tail_dev_510_pct vcm_err_mv power_mw
 .endc
 .end

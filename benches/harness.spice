@@ -17,9 +17,10 @@ vavdd avdd_s 0 {vdd}
 ravdd avdd_s avdd 1
 vavss avss 0 0
 
-* bench reference through 20 ohm
+* bench reference through 2 ohm of bond wire and trace; the ladder draws 250 uA, so each ohm of feed
+* moves the thresholds 0.2 mV low
 vvref vref_s 0 {vref}
-rvref vref_s vref 20
+rvref vref_s vref 2
 
 * core rail: 2 ohm and 100 pF, current into the monitor sensed at its pin
 rrail rail_set rail 2

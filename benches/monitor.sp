@@ -85,12 +85,12 @@ bq4 q4_diff 0 v = 'v(xdut.xarray.xslice4.p2p) - v(xdut.xarray.xslice4.p2n)'
 * preamp chain gain at the strobe, comparator 4 with the rail 5 mV above its threshold
 .meas tran strobe_p2 find v(q4_diff) when v(xdut.strobe)='vdd/2' rise=1 td=105n
 .meas tran strobe_rail find v(rail) when v(xdut.strobe)='vdd/2' rise=1 td=105n
-.meas tran strobe_vref find v(vref) when v(xdut.strobe)='vdd/2' rise=1 td=105n
-.meas tran chain_gain param='strobe_p2 / (strobe_rail - strobe_vref * 44 / 48)'
+.meas tran chain_gain param='strobe_p2 / (strobe_rail - vref_pin * 44 / 48)'
 
 * drop of the reference pin under the ladder current
-.meas tran vref_drop avg v(vref_s,vref) from=65.025n to=265.025n
-.meas tran vref_drop_mv param='vref_drop * 1000'
+.meas tran vref_source avg v(vref_s) from=65.025n to=265.025n
+.meas tran vref_pin avg v(vref) from=65.025n to=265.025n
+.meas tran vref_drop_mv param='(vref_source - vref_pin) * 1000'
 
 .control
 run

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Reads the monitor bench's waveform table and prints code_errors, recovery_errors and wake_ns.
 # usage: tclsh benches/monitor_check.tcl ?table?   (default $SIGNOFF_DIR/monitor.txt)
-# thresholds are (40 + k) / 48 of the VREF pin, taken at each strobe
+# thresholds are (40 + k) / 48 of the VREF pin, averaged over each cycle
 
 namespace eval monitor {
     # cycle timing after clk rises, ns
@@ -101,6 +101,22 @@ proc monitor::value_at {rows column time} {
     fail "time [format %.3f [expr {$time * 1e9}]] ns lies beyond the table"
 }
 
+proc monitor::mean {rows column from to} {
+    set sum 0.0
+    set count 0
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time >= $from && $time < $to} {
+            set sum [expr {$sum + [lindex $row $column]}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        fail "no sample between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
+    }
+    return [expr {$sum / $count}]
+}
+
 proc monitor::check {rows} {
     variable strobe
     variable valid
@@ -131,7 +147,7 @@ proc monitor::check {rows} {
             continue
         }
         set rail [value_at $rows 3 [expr {$start + $strobe * 1e-9}]]
-        set vref [value_at $rows 11 [expr {$start + $strobe * 1e-9}]]
+        set vref [mean $rows 11 $start $next]
         set thresholds {}
         for {set k 1} {$k <= 7} {incr k} {
             lappend thresholds [expr {$vref * (40 + $k) / 48.0}]

@@ -8,7 +8,7 @@ input-referred noise of comparator 4 in its compare phase, an estimate from .noi
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 vvref vref_s 0 {vref}
-rvref vref_s vref 20
+rvref vref_s vref 2
 ven en 0 {vdd}
 xladder vref en tap1 tap2 tap3 tap4 tap5 tap6 tap7 avss ladder
 xbias en vbn vcm avdd avss bias

@@ -13,27 +13,23 @@ brailset rail_set 0 v = 'rstart + rstep * (floor(max(0, time - tfirst) / 5n)
 .tran 10p 420n 0 50p
 .save v(rail) v(vref) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
+* mean of the VREF pin, against which the thresholds are taken
+.meas tran vref_pin avg v(vref) from=60n to=400n
+
 * the first strobe that decides high sees the rail one step above the threshold's lower neighbour,
 * so the threshold is half a step (1.5 mV) below the rail at that code edge, taken against the VREF pin
 .meas tran r1 find v(rail) when v(code1)='vdd/2' rise=1 td=60n
-.meas tran q1 find v(vref) when v(code1)='vdd/2' rise=1 td=60n
 .meas tran r2 find v(rail) when v(code2)='vdd/2' rise=1 td=60n
-.meas tran q2 find v(vref) when v(code2)='vdd/2' rise=1 td=60n
 .meas tran r3 find v(rail) when v(code3)='vdd/2' rise=1 td=60n
-.meas tran q3 find v(vref) when v(code3)='vdd/2' rise=1 td=60n
 .meas tran r4 find v(rail) when v(code4)='vdd/2' rise=1 td=60n
-.meas tran q4 find v(vref) when v(code4)='vdd/2' rise=1 td=60n
 .meas tran r5 find v(rail) when v(code5)='vdd/2' rise=1 td=60n
-.meas tran q5 find v(vref) when v(code5)='vdd/2' rise=1 td=60n
 .meas tran r6 find v(rail) when v(code6)='vdd/2' rise=1 td=60n
-.meas tran q6 find v(vref) when v(code6)='vdd/2' rise=1 td=60n
 .meas tran r7 find v(rail) when v(code7)='vdd/2' rise=1 td=60n
-.meas tran q7 find v(vref) when v(code7)='vdd/2' rise=1 td=60n
-.meas tran c1_mv param='(r1 - 1.5m - q1 * 41 / 48) * 1000'
-.meas tran c2_mv param='(r2 - 1.5m - q2 * 42 / 48) * 1000'
-.meas tran c3_mv param='(r3 - 1.5m - q3 * 43 / 48) * 1000'
-.meas tran c4_mv param='(r4 - 1.5m - q4 * 44 / 48) * 1000'
-.meas tran c5_mv param='(r5 - 1.5m - q5 * 45 / 48) * 1000'
-.meas tran c6_mv param='(r6 - 1.5m - q6 * 46 / 48) * 1000'
-.meas tran c7_mv param='(r7 - 1.5m - q7 * 47 / 48) * 1000'
+.meas tran c1_mv param='(r1 - 1.5m - vref_pin * 41 / 48) * 1000'
+.meas tran c2_mv param='(r2 - 1.5m - vref_pin * 42 / 48) * 1000'
+.meas tran c3_mv param='(r3 - 1.5m - vref_pin * 43 / 48) * 1000'
+.meas tran c4_mv param='(r4 - 1.5m - vref_pin * 44 / 48) * 1000'
+.meas tran c5_mv param='(r5 - 1.5m - vref_pin * 45 / 48) * 1000'
+.meas tran c6_mv param='(r6 - 1.5m - vref_pin * 46 / 48) * 1000'
+.meas tran c7_mv param='(r7 - 1.5m - vref_pin * 47 / 48) * 1000'
 .end

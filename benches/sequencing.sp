@@ -16,7 +16,7 @@ vavdd avdd_s 0 pwl(0 0 190n 0 200n {vdd})
 ravdd avdd_s avdd 1
 vavss avss 0 0
 vvref vref_s 0 pwl(0 1.2 190n 1.2 200n 0 390n 0 400n 1.2)
-rvref vref_s vref 20
+rvref vref_s vref 2
 vrailset rail_set 0 pwl(0 1.3 390n 1.3 400n 0)
 rrail rail_set rail 2
 xcrail rail avss cparasitic C=100p

@@ -15,29 +15,25 @@ brailset rail_set 0 v = 'stair(floor(max(0, time - tfirst) / 5n))
 .tran 10p 460n 0 50p
 .save v(rail) v(vref) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
+* mean of the VREF pin, against which the thresholds are taken
+.meas tran vref_pin avg v(vref) from=60n to=450n
+
 * each code rises once, in its own window; the threshold lies half a step below the level it rose on,
 * taken against the VREF pin
 .meas tran r1 find v(rail) when v(code1)='vdd/2' rise=1 td=60n
-.meas tran q1 find v(vref) when v(code1)='vdd/2' rise=1 td=60n
 .meas tran r2 find v(rail) when v(code2)='vdd/2' rise=1 td=60n
-.meas tran q2 find v(vref) when v(code2)='vdd/2' rise=1 td=60n
 .meas tran r3 find v(rail) when v(code3)='vdd/2' rise=1 td=60n
-.meas tran q3 find v(vref) when v(code3)='vdd/2' rise=1 td=60n
 .meas tran r4 find v(rail) when v(code4)='vdd/2' rise=1 td=60n
-.meas tran q4 find v(vref) when v(code4)='vdd/2' rise=1 td=60n
 .meas tran r5 find v(rail) when v(code5)='vdd/2' rise=1 td=60n
-.meas tran q5 find v(vref) when v(code5)='vdd/2' rise=1 td=60n
 .meas tran r6 find v(rail) when v(code6)='vdd/2' rise=1 td=60n
-.meas tran q6 find v(vref) when v(code6)='vdd/2' rise=1 td=60n
 .meas tran r7 find v(rail) when v(code7)='vdd/2' rise=1 td=60n
-.meas tran q7 find v(vref) when v(code7)='vdd/2' rise=1 td=60n
-.meas tran s1_mv param='(r1 - 0.25m - q1 * 41 / 48) * 1000'
-.meas tran s2_mv param='(r2 - 0.25m - q2 * 42 / 48) * 1000'
-.meas tran s3_mv param='(r3 - 0.25m - q3 * 43 / 48) * 1000'
-.meas tran s4_mv param='(r4 - 0.25m - q4 * 44 / 48) * 1000'
-.meas tran s5_mv param='(r5 - 0.25m - q5 * 45 / 48) * 1000'
-.meas tran s6_mv param='(r6 - 0.25m - q6 * 46 / 48) * 1000'
-.meas tran s7_mv param='(r7 - 0.25m - q7 * 47 / 48) * 1000'
+.meas tran s1_mv param='(r1 - 0.25m - vref_pin * 41 / 48) * 1000'
+.meas tran s2_mv param='(r2 - 0.25m - vref_pin * 42 / 48) * 1000'
+.meas tran s3_mv param='(r3 - 0.25m - vref_pin * 43 / 48) * 1000'
+.meas tran s4_mv param='(r4 - 0.25m - vref_pin * 44 / 48) * 1000'
+.meas tran s5_mv param='(r5 - 0.25m - vref_pin * 45 / 48) * 1000'
+.meas tran s6_mv param='(r6 - 0.25m - vref_pin * 46 / 48) * 1000'
+.meas tran s7_mv param='(r7 - 0.25m - vref_pin * 47 / 48) * 1000'
 .meas tran worst_mv param='max(max(max(abs(s1_mv), abs(s2_mv)), max(abs(s3_mv), abs(s4_mv))),
 + max(max(abs(s5_mv), abs(s6_mv)), abs(s7_mv)))'
 .end
