@@ -49,8 +49,10 @@ op
 ac lin 1 1meg 1meg
 let alpha = mag(v(xp) - v(xn))
 let gain = mag(v(p2p) - v(p2n))
+echo "alpha = $&alpha"
+echo "chain_gain_1mhz = $&gain"
 noise v(p2p, p2n) vrail dec 10 10m 100g
 let input_rms_mv = onoise_total / ac1.gain * 1000
-print ac1.alpha ac1.gain onoise_total input_rms_mv
+echo "input_rms_mv = $&input_rms_mv"
 .endc
 .end

@@ -118,3 +118,89 @@ behaves the other way, with minimum length the leakiest at 8 nA/um and 0.18 um a
 PMOS devices that are off in sleep should be 0.18 um or longer. The NMOS A_VT matches the 3.9 mV um in the offset
 budget, while the PMOS figure is 2.44 mV um against the 2.2 mV um assumed, so the PMOS load terms grow by about
 10%. The diode load Vsg at ss_cold is 0.563 V, above the 0.53 V limit of the plan's headroom budget.
+
+Design failures
+---------------
+
+Each failure met while the first whole circuit was brought up, with its cause and the fix taken. Runs are
+``signoff sim signoff/droop_monitor.toml BENCH --corner tt`` on the schematic unless a scratch deck is named.
+
+Floating C_N kicked its tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-circuit run put every threshold 5 to 25 mV low. C_N was switched between two tap-side switches,
+so its top plate floated in the non-overlap gap while the bottom plates were released, followed them down by about
+45 mV, and dumped that charge into the tap when the compare switch closed. The tap dipped 75 mV at the start of the
+compare phase, XP - XN swung 39 mV the wrong way, and preamp 2 was still on the wrong side at the strobe. C_N is
+now held on its tap through a copy of the sample switch that is always on.
+
+Hard-wired C_N sampled an error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With C_N tied straight to the tap, the common-mode drop of the bottom plates at the sampling instant pulled the
+tap down, and the two top plates followed it through unequal source resistances. XP - XN was -10 mV when the
+equaliser opened. The always-on switch gives both plates the same resistance to the tap, and the sampled residue
+fell to 0.7 mV (scratch deck from the monitor bench, rail held at 1.030 V).
+
+Rail step at the start of the compare phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rail stepping 3.4 ns after the clock edge, 0.95 V to 1.180 V, the compare switch closed while the rail
+was still rising. The preamplifiers swung 180 mV towards the old level and were still there at the strobe, so
+comparator 7 read low with the rail 5 mV above its threshold. The positive-feedback load gives each preamplifier a
+time constant near 1.8 ns, about the length of the compare phase. Steps 0.35 ns earlier, just after the sampling
+instant, decide correctly. This is left open: a rail that moves at the start of the compare phase is decided one
+clock late, and a faster preamplifier is part of the corner work.
+
+A 9.6 kOhm ladder settled too slowly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Doubling the ladder to halve the drop in the reference feed made every comparator trip 3 mV early. The common-mode
+drop of the bottom plates at the sampling instant pulls each tap down by up to 70 mV through C_N, and with 9.6 kOhm
+the tap was still recovering halfway through the compare phase, when the slow preamplifiers had already moved. The
+ladder was returned to 4.8 kOhm.
+
+Reference feed resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 20 ohm in the VREF feed the 250 uA ladder current lowered the VREF pin by 4.7 mV and every threshold by about
+4 mV, which left less than 1 mV of the 5 mV overdrive at the top comparators. Thresholds are now defined against
+the VREF pin, as for any ratiometric ladder, and the benches feed VREF through 2 ohm, which is a bond wire and a
+short trace. The datasheet requirement is a VREF source below 2 ohm.
+
+Clock generator
+~~~~~~~~~~~~~~~
+
+The first clock generator was three to four times too slow: chains of minimum inverters loaded by their taps ran at
+about 100 ps a stage, and a level shifter with 0.3 um cross-coupled PMOS made the non-overlap loop 0.4 ns long. A
+short wide delay line, a buffered inverting level shifter, and CLK fed straight into the compare-request and
+RSTB/PDB gates fixed the speed. VWELL dipped 64 mV on 4.8 pF when SAMPB and COMPB switched; 9.4 pF and a 12 um AVDD
+switch bring it to 39 mV at tt. Sub-cell symbols must be referenced as ``xschem/NAME.sym`` from the project root,
+or xschem reports them missing and exits with status 10.
+
+Bias generator
+~~~~~~~~~~~~~~
+
+A 2 pF VBN reservoir let the tail current rise 8.7 % at 3.15 ns when the 14 tails switched (design review R1); 6 pF
+gives 2.8 %. An 8 pF VCM reservoir made the enable-step start-up 77 ns, because the tails' Vds follows VCM. An
+NMOS drain switch on the VBN follower capped its drain at EN - Vt and stretched the ss_cold start-up beyond 100 ns;
+a PMOS switch brought tt from 52 ns to 39 ns. An 8 um follower overshot VBN by 45 mV with only the 6 uA load to
+pull it back. The start-up is still above the specification's 25 ns.
+
+Latch
+~~~~~
+
+At ss_cold, 1.08 V, the StrongARM's internal nodes stall near 0.55 V where both devices are barely on, and the
++-2 mV cycles resolve 0.94 to 0.96 ns after STROBE, past the 1.0 ns check. A wider input pair (8 um) removes the
+errors at 19.6 uW per latch at tt against a budget of 16 uW. This is left open for the corner work.
+
+Bench mechanics
+~~~~~~~~~~~~~~~
+
+Several ngspice behaviours cost runs. A ``par()`` expression in ``.meas`` creates a hidden source whose node is not
+kept under an explicit ``.save``, so explicit B sources are used. ``.meas ... at=`` does not take another
+measure's result, and ``find`` with a differential ``v(a, b)`` does not parse, so ``find ... when`` and explicit
+difference sources are used. A deck parameter such as ``vdd`` inside a ``.meas param`` expression fails on the
+second evaluation with "insertnumber: fails", so those expressions use measured values only. A ``.tran`` whose
+maximum step defaults to the print step ran four times slower than one with a maximum step of 50 ps. ``eq`` is an
+operator in the control language, so ``v(eq)`` cannot be written with ``wrdata``.
