@@ -76,7 +76,9 @@ breset reset_phase 0 v = 'v(xdut.rst)'
 bstrobe strobe_phase 0 v = 'v(xdut.strobe)'
 
 .control
-tran 10p 291n 0 50p
+* the operating point of the sleeping circuit fails at ss_cold, so the run starts from all nodes at
+* zero: the supplies step up at 0 ns and the monitor sleeps for 21 ns before it is enabled
+tran 10p 291n 0 50p uic
 let half = v(avdd_s)[0] / 2
 
 * power over whole cycles

@@ -119,6 +119,18 @@ PMOS devices that are off in sleep should be 0.18 um or longer. The NMOS A_VT ma
 budget, while the PMOS figure is 2.44 mV um against the 2.2 mV um assumed, so the PMOS load terms grow by about
 10%. The diode load Vsg at ss_cold is 0.563 V, above the 0.53 V limit of the plan's headroom budget.
 
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The CPU time per simulated nanosecond sets the length of every whole-circuit bench. One slice (sampler, two
+preamplifiers and the latch with its phases from sources) costs 0.16 CPU s/ns with the maximum time step left at
+the print step of 5 ps, 0.060 s/ns with a 20 ps print step and 0.042 s/ns with a 100 ps maximum step (scratch
+decks, tt). The whole circuit costs 1.58 CPU s/ns in the monitor bench (291 ns in 460 s, tt, 50 ps maximum step)
+and 0.78 s/ns in the systematic bench, whose rail stays near the thresholds (460 ns in 358 s). That is three times
+the plan's 0.5 s/ns. Device evaluation takes 83 % of it, at about 2.7 ms per Newton iteration for the 2213
+equations of the top level, so the benches were shortened rather than the tolerances loosened: the offset staircase
+takes 4 mV steps and starts 37 ns after enable, and every deck sets its maximum time step.
+
 Design failures
 ---------------
 
