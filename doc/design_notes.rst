@@ -125,11 +125,11 @@ Simulation cost
 The CPU time per simulated nanosecond sets the length of every whole-circuit bench. One slice (sampler, two
 preamplifiers and the latch with its phases from sources) costs 0.16 CPU s/ns with the maximum time step left at
 the print step of 5 ps, 0.060 s/ns with a 20 ps print step and 0.042 s/ns with a 100 ps maximum step (scratch
-decks, tt). The whole circuit costs 1.58 CPU s/ns in the monitor bench (291 ns in 460 s, tt, 50 ps maximum step)
-and 0.78 s/ns in the systematic bench, whose rail stays near the thresholds (460 ns in 358 s). That is three times
-the plan's 0.5 s/ns. Device evaluation takes 83 % of it, at about 2.7 ms per Newton iteration for the 2213
-equations of the top level, so the benches were shortened rather than the tolerances loosened: the offset staircase
-takes 4 mV steps and starts 37 ns after enable, and every deck sets its maximum time step.
+decks, tt). The whole circuit costs 0.85 CPU s/ns in the monitor bench (291 ns in 248 s, tt, 50 ps maximum step)
+and 0.82 s/ns in the systematic bench (460 ns in 379 s), in the sign-off run of 2026-12-24. That is 1.7 times the
+plan's 0.5 s/ns. Device evaluation takes 83 % of it, at about 2.7 ms per Newton iteration for the 2213 equations
+of the top level (scratch run with ``.options acct``), so the benches were shortened rather than the tolerances
+loosened: the offset staircase takes 4 mV steps and starts 37 ns after enable, and every deck sets its maximum time step.
 
 Design failures
 ---------------
@@ -214,5 +214,8 @@ kept under an explicit ``.save``, so explicit B sources are used. ``.meas ... at
 measure's result, and ``find`` with a differential ``v(a, b)`` does not parse, so ``find ... when`` and explicit
 difference sources are used. A deck parameter such as ``vdd`` inside a ``.meas param`` expression fails on the
 second evaluation with "insertnumber: fails", so those expressions use measured values only. A ``.tran`` whose
-maximum step defaults to the print step ran four times slower than one with a maximum step of 50 ps. ``eq`` is an
+maximum step defaults to the print step ran four times slower than one with a maximum step of 50 ps. Under
+``ngspice -b`` a ``run`` in a control block simulates the circuit a second time after the batch run, which had
+doubled the monitor bench, so whole-circuit decks start their transient from the control block and carry no
+``.tran`` card, and their measures are control-block ``meas`` commands. ``eq`` is an
 operator in the control language, so ``v(eq)`` cannot be written with ``wrdata``.

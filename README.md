@@ -27,7 +27,28 @@ static tail bias while the tap is sampled, and a reset switch across their outpu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the comparator array is not drawn yet), from the run
+`signoff run signoff/droop_monitor.toml` of 2026-12-24 at the three corners of the specification (tt; ss_cold:
+ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). Rows not met are on the pending list with their reasons.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| function_typical | 0 wrong codes | 0 at tt | met |
+| codes | 0 wrong codes at every corner, extracted array | 0 at tt, 2 at ff_hot | pending |
+| overdrive_recovery | 0 wrong decisions | 0 at tt, 1 at ff_hot | pending |
+| wake_up | 40 ns | 9.8 ns at tt; 135 ns at ff_hot, where a later code is wrong | pending |
+| offset_3sigma_1 to 7 | 12 mV | 11.7 to 16.7 mV (mean and 3 sigma of 20 samples, tt) | 4 met, 6 pending |
+| systematic_offset | 1.5 mV | 4.0 mV at tt | pending |
+| power | 1.5 mW | 1.42 mW at tt | met |
+| standby | 2 uA at ff_hot | 1.29 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | met |
+| preamp_stability | 0.5 mV | 0.12 mV, worst corner ss_cold | met |
+| bias_startup | 25 ns | 23.8 ns tt, 65.3 ns ss_cold, 19.3 ns ff_hot | pending |
+| noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | met |
+| model_thresholds, testmode, flow rows | | not built | pending |
+
+Other figures at tt from the same run: the preamplifier chain reaches a gain of 3.3 from the rail to the preamp 2
+output at the strobe (4.5 at ff_hot); alpha, the share of the rail step that reaches the preamplifier input, is
+0.58 (noise bench); each preamplifier has 6.6 of small-signal gain with its next stage as load.
 
 ## Pins
 
@@ -68,3 +89,22 @@ make test    # netlists and the tests of the project's own scripts
 
 `.ci/run` installs what is missing, builds the netlists, runs `signoff run` on every configuration in
 `signoff/`, prints the pending list and runs `make test`.
+
+## Simulation time
+
+Elapsed seconds of each single-threaded ngspice run in the sign-off run of 2026-12-24 (8 cores, about 25 minutes
+for the whole run, the planted fault included).
+
+| bench | runs | seconds per run | what it simulates |
+|---|---|---|---|
+| monitor | tt, ss_cold, ff_hot | 250 | whole circuit, 291 ns |
+| offset | 20 mismatch samples at tt | 250 | whole circuit, 290 ns |
+| systematic | tt | 380 | whole circuit, 460 ns |
+| standby | ff_hot | 255 | whole circuit and an instrumented copy asleep, three 150 ns runs |
+| sequencing | ss_cold, ff_hot | 160 | whole circuit, 600 ns with each supply absent in turn |
+| bias | tt, ss_cold, ff_hot | 110 | bias with seven samplers and 14 preamplifiers |
+| clkgen | tt, ss_cold, ff_hot | 13 | clock generator with its line loads |
+| preamp | tt, ss_cold, ff_hot | 6 | one preamplifier and its load, 4 us sweep |
+| latch | tt, ss_cold, ff_hot | 5 | latch with its input sources |
+| noise | tt, ss_cold, ff_hot | 1 | operating point, AC and noise of one comparator |
+| fault preamp_reset_open | tt, ss_cold, ff_hot | 240 | monitor bench with the patch applied |
