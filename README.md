@@ -73,8 +73,7 @@ output at the strobe (4.5 at ff_hot); alpha, the share of the rail step that rea
 | tests/ | tests of the project's own scripts, and planted faults |
 
 The schematics of the latch, ladder, bias and clkgen cells (with level_shifter and well_selector) were first
-written out from device lists by short scripts, which were not kept. They are maintained as schematics since;
-the sampler and preamp schematics were written by hand.
+written out from device lists by short scripts, which were not kept. They are maintained as schematics since.
 
 ## Tools
 
