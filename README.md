@@ -34,10 +34,10 @@ ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). Rows not met are on the pending lis
 | row | limit | figure | status |
 |---|---|---|---|
 | function_typical | 0 wrong codes | 0 at tt | met |
-| codes | 0 wrong codes at every corner, extracted array | 0 at tt, 2 at ff_hot | pending |
-| overdrive_recovery | 0 wrong decisions | 0 at tt, 1 at ff_hot | pending |
-| wake_up | 40 ns | 9.8 ns at tt; 135 ns at ff_hot, where a later code is wrong | pending |
-| offset_3sigma_1 to 7 | 12 mV | 11.7 to 16.7 mV (mean and 3 sigma of 20 samples, tt) | 4 met, 6 pending |
+| codes | 0 wrong codes at every corner, extracted array | 0 at tt, 2 at ff_hot, 30 of 53 cycles at ss_cold | pending |
+| overdrive_recovery | 0 wrong decisions | 0 of 7 at tt, 1 at ff_hot, 7 at ss_cold | pending |
+| wake_up | 40 ns | 9.8 ns at tt; 135 ns at ff_hot and 270 ns at ss_cold, where later codes are wrong | pending |
+| offset_3sigma_1 to 7 | 12 mV | 11.3 to 16.7 mV (mean and 3 sigma of 20 samples, tt) | comparators 4 and 7 met, 1 to 3, 5 and 6 pending |
 | systematic_offset | 1.5 mV | 4.0 mV at tt | pending |
 | power | 1.5 mW | 1.42 mW at tt | met |
 | standby | 2 uA at ff_hot | 1.29 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | met |
