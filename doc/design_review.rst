@@ -112,8 +112,8 @@ Second review
      - serious
      - Both capacitors store the tap in the sample phase. In the compare phase C_P takes the rail and C_N keeps
        the tap, so only the rail during the compare phase is decided. The signal is halved.
-     - monitor bench, where every rail step lands 50 ps after the sampling instant (function_typical and
-       overdrive_recovery rows).
+     - monitor bench, where the threshold sweep and one 100 mV droop step the rail just after the sampling
+       instant at tt (function_typical row).
    * - S3
      - The codes row can pass on the schematic while extracted wiring lowers the gain at ss_cold.
      - moderate
