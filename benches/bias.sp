@@ -1,9 +1,6 @@
 bias generator with seven clocked slices as its load
 
-.subckt driver in out vhigh vlow
-xmn out in vlow vlow sg13_lv_nmos w=2u l=0.13u ng=1
-xmp out in vhigh vhigh sg13_lv_pmos w=4u l=0.13u ng=1
-.ends driver
+.include drivers.spice
 
 * supplies
 .param ramp=1 clocked=0 enable_time=5n
@@ -20,7 +17,7 @@ rtap tap_source tap 100
 * enable follows the supply in the ramp run and falls at 1.10 us for the sleep current,
 * in the clocked run it steps up at enable_time
 ven en_in 0 pwl(0 {clocked*vdd} {enable_time} {clocked*vdd} {enable_time+50p} 0 1.1u 0 1.10005u {vdd})
-xen_driver en_in en avdd 0 driver
+xen_driver en_in en avdd 0 bench_inverter
 
 * phases held as at 2.6 ns of the cycle in the ramp run (preamps on, bottom plates on vcm),
 * and running from their sleep values at enable_time in the clocked run
@@ -32,13 +29,13 @@ vbot bot_in 0 pulse({clocked*vdd} 0 {t0+0.45n} 50p 50p 2.40n 5n)
 veq eq_in 0 pulse({clocked*vdd} 0 {t0+0.45n} 50p 50p 2.45n 5n)
 vsampb sampb_in 0 pulse({(1-clocked)*1.32} 1.32 {t0+0.45n} 50p 50p 2.55n 5n)
 vcompb compb_in 0 pulse(0 {clocked*1.32} {t0+3.15n} 50p 50p 2.15n 5n)
-xpdb_driver pdb_in pdb avdd 0 driver
-xrst_driver rst_in rst avdd 0 driver
-xrstb_driver rstb_in rstb avdd 0 driver
-xbot_driver bot_in bot avdd 0 driver
-xeq_driver eq_in eq avdd 0 driver
-xsampb_driver sampb_in sampb vwell 0 driver
-xcompb_driver compb_in compb vwell 0 driver
+xpdb_driver pdb_in pdb avdd 0 bench_inverter
+xrst_driver rst_in rst avdd 0 bench_inverter
+xrstb_driver rstb_in rstb avdd 0 bench_inverter
+xbot_driver bot_in bot avdd 0 bench_inverter
+xeq_driver eq_in eq avdd 0 bench_inverter
+xsampb_driver sampb_in sampb vwell 0 bench_inverter
+xcompb_driver compb_in compb vwell 0 bench_inverter
 
 * phase lines along the array
 xwsampb sampb 0 cparasitic C=50f

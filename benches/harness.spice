@@ -1,16 +1,7 @@
 * whole-circuit test fixture: supplies, rail and reference feeds, clock and enable drivers, code loads
-* the deck sets rail_set (core rail set point) and en_set (enable, 0 or {vdd}) and may override tclk
+* the deck sets rail_set (core rail set point) and en_set (enable, 0 or {vdd})
 
-.include ../spice/slice.spice
-.include ../spice/comparator_array.spice
-.include ../spice/droop_monitor.spice
-
-.subckt bench_driver in out vdd vss
-xmp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmp2 out mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xmn2 out mid vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-.ends bench_driver
+.include top.spice
 
 * analog supply through 1 ohm of package and board
 vavdd avdd_s 0 {vdd}

@@ -1,9 +1,6 @@
 reference ladder under seven clocked samplers
 
-.subckt driver in out vhigh vlow
-xmn out in vlow vlow sg13_lv_nmos w=2u l=0.13u ng=1
-xmp out in vhigh vhigh sg13_lv_pmos w=4u l=0.13u ng=1
-.ends driver
+.include drivers.spice
 
 * sources
 .param clock_start=1n sleep_start=1u
@@ -19,17 +16,17 @@ rvcm vcm_source vcm 10
 
 * enable through a kit inverter
 ven en_in 0 pwl(0 0 {sleep_start} 0 {sleep_start+50e-12} {vdd})
-xen_driver en_in en avdd 0 driver
+xen_driver en_in en avdd 0 bench_inverter
 
 * phases through kit inverters, top-plate switches off until the clock starts
 vbot bot_in 0 pulse({vdd} 0 {clock_start+0.45e-9} 50p 50p 2.40n 5n)
 veq eq_in 0 pulse({vdd} 0 {clock_start+0.45e-9} 50p 50p 2.45n 5n)
 vsampb sampb_in 0 pulse(0 1.32 {clock_start+0.45e-9} 50p 50p 2.55n 5n)
 vcompb compb_in 0 pulse(0 1.32 {clock_start+3.15e-9} 50p 50p 2.15n 5n)
-xbot_driver bot_in bot avdd 0 driver
-xeq_driver eq_in eq avdd 0 driver
-xsampb_driver sampb_in sampb vwell 0 driver
-xcompb_driver compb_in compb vwell 0 driver
+xbot_driver bot_in bot avdd 0 bench_inverter
+xeq_driver eq_in eq avdd 0 bench_inverter
+xsampb_driver sampb_in sampb vwell 0 bench_inverter
+xcompb_driver compb_in compb vwell 0 bench_inverter
 
 * device under test, with the feeds to the array
 xladder vref en tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder

@@ -1,15 +1,6 @@
 power sequencing: each supply absent in turn with the others up, enable low, clock running
 
-.include ../spice/slice.spice
-.include ../spice/comparator_array.spice
-.include ../spice/droop_monitor.spice
-
-.subckt bench_driver in out vdd vss
-xmp1 mid in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmp2 out mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xmn2 out mid vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-.ends bench_driver
+.include top.spice
 
 * 0-200 ns analog supply absent, 200-400 ns reference absent, 400-600 ns core rail absent
 vavdd avdd_s 0 pwl(0 0 190n 0 200n {vdd})

@@ -172,6 +172,29 @@ drop of the bottom plates at the sampling instant pulls each tap down by up to 7
 the tap was still recovering halfway through the compare phase, when the slow preamplifiers had already moved. The
 ladder was returned to 4.8 kOhm.
 
+Wider sampler switches
+~~~~~~~~~~~~~~~~~~~~~~
+
+Doubling the VCM and equaliser switches to 10 um, to settle the bottom plates faster after a large overdrive, made
+every comparator trip about 5 mV late and left 6 mV of XP - XN when the equaliser opened, from their larger
+channel charge (scratch run of the monitor bench, tt). Doubling the preamplifier reset switch as well changed
+nothing more. The 5 um switches were kept, and the residue after the 155 mV and 275 mV cycles is still up to
+0.56 mV at tt.
+
+Operating point at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of the sleeping whole circuit failed at ss_cold ("timestep too small" in the transient
+operating point), which voided the monitor run there. The monitor bench now starts from all nodes at zero and lets
+the circuit sleep for 21 ns before enabling it.
+
+Systematic staircase too narrow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first systematic bench stepped 0.5 mV over +-2.5 mV around each threshold. Comparators 1 to 3 trip more than
+2.5 mV late, so their codes rose only in the next comparator's window and read 22.8 mV. The staircase now spans
++-5 mV in 1 mV steps.
+
 Reference feed resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -197,7 +220,16 @@ A 2 pF VBN reservoir let the tail current rise 8.7 % at 3.15 ns when the 14 tail
 gives 2.8 %. An 8 pF VCM reservoir made the enable-step start-up 77 ns, because the tails' Vds follows VCM. An
 NMOS drain switch on the VBN follower capped its drain at EN - Vt and stretched the ss_cold start-up beyond 100 ns;
 a PMOS switch brought tt from 52 ns to 39 ns. An 8 um follower overshot VBN by 45 mV with only the 6 uA load to
-pull it back. The start-up is still above the specification's 25 ns.
+pull it back.
+
+In the whole circuit VCM carries the 14 bottom plates and preamp 1 gates, about 10 pF, so the 25 uA replica
+settled with a time constant near 30 ns and VCM was still 30 mV low 80 ns after enable. A self-timed wake boost
+now runs three more replica tails and wider replica loads for the first nanoseconds, with a 4 um follower and a
+25 uA pull-down on VBN. Three problems came with it: VCM crept 20 mV after the boost until the boost loads were
+made lighter, a large timer device coupled into the beta multiplier for tens of nanoseconds until it was made
+small and latched, and the start-up node was dragged to -0.25 V through the kick device's gate until a 4x4 um
+MIM held it. Start-up is now 23.8 ns at tt and 19.3 ns at ff_hot, but 65.3 ns at ss_cold, where the core itself
+starts late (bias bench, sign-off run of 2026-12-24).
 
 Latch
 ~~~~~
