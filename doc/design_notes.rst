@@ -126,7 +126,7 @@ The CPU time per simulated nanosecond sets the length of every whole-circuit ben
 preamplifiers and the latch with its phases from sources) costs 0.16 CPU s/ns with the maximum time step left at
 the print step of 5 ps, 0.060 s/ns with a 20 ps print step and 0.042 s/ns with a 100 ps maximum step (scratch
 decks, tt). The whole circuit costs 0.85 CPU s/ns in the monitor bench (291 ns in 248 s, tt, 50 ps maximum step)
-and 0.82 s/ns in the systematic bench (460 ns in 379 s), in the sign-off run of 2026-12-24. That is 1.7 times the
+and 0.82 s/ns in the systematic bench (460 ns in 379 s), in the first sign-off run of 2026-12-24 on the working tree. That is 1.7 times the
 plan's 0.5 s/ns. Device evaluation takes 83 % of it, at about 2.7 ms per Newton iteration for the 2213 equations
 of the top level (scratch run with ``.options acct``), so the benches were shortened rather than the tolerances
 loosened: the offset staircase takes 4 mV steps and starts 37 ns after enable, and every deck sets its maximum time step.
@@ -229,7 +229,7 @@ now runs three more replica tails and wider replica loads for the first nanoseco
 made lighter, a large timer device coupled into the beta multiplier for tens of nanoseconds until it was made
 small and latched, and the start-up node was dragged to -0.25 V through the kick device's gate until a 4x4 um
 MIM held it. Start-up is now 23.8 ns at tt and 19.3 ns at ff_hot, but 65.3 ns at ss_cold, where the core itself
-starts late (bias bench, sign-off run of 2026-12-24).
+starts late (bias bench, sign-off run of 2026-12-24 by ``.ci/run`` on a fresh clone).
 
 Latch
 ~~~~~

@@ -28,7 +28,7 @@ static tail bias while the tap is sampled, and a reset switch across their outpu
 ## Results
 
 Every figure below comes from the schematic (the comparator array is not drawn yet), from the run
-`signoff run signoff/droop_monitor.toml` of 2026-12-24 at the three corners of the specification (tt; ss_cold:
+`signoff run signoff/droop_monitor.toml` made by `.ci/run` on a fresh clone of main on 2026-12-24 at the three corners of the specification (tt; ss_cold:
 ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). Rows not met are on the pending list with their reasons.
 
 | row | limit | figure | status |
@@ -46,8 +46,8 @@ ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). Rows not met are on the pending lis
 | noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | met |
 | model_thresholds, testmode, flow rows | | not built | pending |
 
-Other figures at tt from the same run: the preamplifier chain reaches a gain of 3.3 from the rail to the preamp 2
-output at the strobe (4.5 at ff_hot); alpha, the share of the rail step that reaches the preamplifier input, is
+Other figures at tt from the same run: the preamplifier chain reaches a gain of 3.6 from the rail to the preamp 2
+output at the strobe (4.5 at ff_hot, 6.8 at ss_cold); alpha, the share of the rail step that reaches the preamplifier input, is
 0.58 (noise bench); each preamplifier has 6.6 of small-signal gain with its next stage as load.
 
 ## Pins
@@ -95,8 +95,9 @@ make test    # netlists and the tests of the project's own scripts
 
 ## Simulation time
 
-Elapsed seconds of each single-threaded ngspice run in the sign-off run of 2026-12-24 (8 cores, about 25 minutes
-for the whole run, the planted fault included).
+Elapsed seconds of each single-threaded ngspice run in the first sign-off run of 2026-12-24 on the working tree
+(8 cores, about 25 minutes for the whole run, the planted fault included); the runs of `.ci/run` on fresh clones
+took the same within 7 %.
 
 | bench | runs | seconds per run | what it simulates |
 |---|---|---|---|
