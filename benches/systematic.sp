@@ -1,39 +1,66 @@
-systematic offset of the seven comparators at nominal devices: 1 mV staircase across each threshold
+systematic offset of the seven comparators at nominal devices, each threshold found by successive approximation
 
 .include harness.spice
 
-ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
+ven en_set 0 pwl(0 0 6n 0 6.05n {vdd})
 
-* eleven levels per comparator, threshold - 5 mV to + 5 mV in 1 mV steps, one a clock,
-* stepped 3.15 ns after the clock source rises; level n of the sequence lies in window floor(n / 11)
-.param tfirst=68.10n
-.func stair(n) {vref * (41 + floor(n / 11)) / 48 - 5m + 1m * (n - 11 * floor(n / 11))}
-brailset rail_set 0 v = 'stair(floor(max(0, time - tfirst) / 5n))
-+ + (stair(floor(max(0, time - tfirst) / 5n) + 1) - stair(floor(max(0, time - tfirst) / 5n)))
-+ * min(1, (max(0, time - tfirst) - 5n * floor(max(0, time - tfirst) / 5n)) / 100p)'
+* ten update moments per comparator, one a clock from 1.25 ns after the clock source rises, while the
+* compare switches are open and once the previous code is valid. The first moves the rail to the
+* comparator's ideal threshold against the VREF pin; each later one moves it towards the threshold by
+* 16 mV, 8 mV and so on down to 62.5 uV, so nine decisions bound it within 62.5 uV over +-32 mV.
+.param tstart=46.25n cacc=1p
+vwindow window 0 pulse(0 1 {tstart} 20p 20p 200p 5n)
+bmoment moment 0 v = 'floor(max(0, time - tstart + 0.1n) / 5n)'
+bslot slot 0 v = 'min(6, floor(v(moment) / 10))'
+bstep step 0 v = '(v(moment) - 10 * v(slot) >= 1) * (v(moment) < 70) * 16m * pow(0.5, v(moment) - 10 * v(slot) - 1)'
+bacc1 0 acc1 i = '{cacc} * (v(slot) == 0) * v(step) * v(window) / 220p * (v(code1) > {vdd} / 2 ? -1 : 1)'
+bacc2 0 acc2 i = '{cacc} * (v(slot) == 1) * v(step) * v(window) / 220p * (v(code2) > {vdd} / 2 ? -1 : 1)'
+bacc3 0 acc3 i = '{cacc} * (v(slot) == 2) * v(step) * v(window) / 220p * (v(code3) > {vdd} / 2 ? -1 : 1)'
+bacc4 0 acc4 i = '{cacc} * (v(slot) == 3) * v(step) * v(window) / 220p * (v(code4) > {vdd} / 2 ? -1 : 1)'
+bacc5 0 acc5 i = '{cacc} * (v(slot) == 4) * v(step) * v(window) / 220p * (v(code5) > {vdd} / 2 ? -1 : 1)'
+bacc6 0 acc6 i = '{cacc} * (v(slot) == 5) * v(step) * v(window) / 220p * (v(code6) > {vdd} / 2 ? -1 : 1)'
+bacc7 0 acc7 i = '{cacc} * (v(slot) == 6) * v(step) * v(window) / 220p * (v(code7) > {vdd} / 2 ? -1 : 1)'
+cacc1 acc1 0 {cacc}
+cacc2 acc2 0 {cacc}
+cacc3 acc3 0 {cacc}
+cacc4 acc4 0 {cacc}
+cacc5 acc5 0 {cacc}
+cacc6 acc6 0 {cacc}
+cacc7 acc7 0 {cacc}
+racc1 acc1 0 1e12
+racc2 acc2 0 1e12
+racc3 acc3 0 1e12
+racc4 acc4 0 1e12
+racc5 acc5 0 1e12
+racc6 acc6 0 1e12
+racc7 acc7 0 1e12
+brailset rail_set 0 v = '(v(slot) == 0) * (v(vref) * 41 / 48 + v(acc1))
++ + (v(slot) == 1) * (v(vref) * 42 / 48 + v(acc2))
++ + (v(slot) == 2) * (v(vref) * 43 / 48 + v(acc3))
++ + (v(slot) == 3) * (v(vref) * 44 / 48 + v(acc4))
++ + (v(slot) == 4) * (v(vref) * 45 / 48 + v(acc5))
++ + (v(slot) == 5) * (v(vref) * 46 / 48 + v(acc6))
++ + (v(slot) == 6) * (v(vref) * 47 / 48 + v(acc7))'
 
-.tran 10p 460n 0 50p
-.save v(rail) v(vref) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.tran 10p 397n 0 50p
+.save v(rail) v(vref) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(slot) v(step)
++ v(acc1) v(acc2) v(acc3) v(acc4) v(acc5) v(acc6) v(acc7)
 
-* mean of the VREF pin, against which the thresholds are taken
-.meas tran vref_pin avg v(vref) from=60n to=450n
-
-* each code rises once, in its own window; the threshold lies half a step below the level it rose on,
-* taken against the VREF pin
-.meas tran r1 find v(rail) when v(code1)='vdd/2' rise=1 td=60n
-.meas tran r2 find v(rail) when v(code2)='vdd/2' rise=1 td=60n
-.meas tran r3 find v(rail) when v(code3)='vdd/2' rise=1 td=60n
-.meas tran r4 find v(rail) when v(code4)='vdd/2' rise=1 td=60n
-.meas tran r5 find v(rail) when v(code5)='vdd/2' rise=1 td=60n
-.meas tran r6 find v(rail) when v(code6)='vdd/2' rise=1 td=60n
-.meas tran r7 find v(rail) when v(code7)='vdd/2' rise=1 td=60n
-.meas tran s1_mv param='(r1 - 0.5m - vref_pin * 41 / 48) * 1000'
-.meas tran s2_mv param='(r2 - 0.5m - vref_pin * 42 / 48) * 1000'
-.meas tran s3_mv param='(r3 - 0.5m - vref_pin * 43 / 48) * 1000'
-.meas tran s4_mv param='(r4 - 0.5m - vref_pin * 44 / 48) * 1000'
-.meas tran s5_mv param='(r5 - 0.5m - vref_pin * 45 / 48) * 1000'
-.meas tran s6_mv param='(r6 - 0.5m - vref_pin * 46 / 48) * 1000'
-.meas tran s7_mv param='(r7 - 0.5m - vref_pin * 47 / 48) * 1000'
+* each threshold after its ninth decision, against the VREF pin
+.meas tran a1 find v(acc1) at=91.60n
+.meas tran a2 find v(acc2) at=141.60n
+.meas tran a3 find v(acc3) at=191.60n
+.meas tran a4 find v(acc4) at=241.60n
+.meas tran a5 find v(acc5) at=291.60n
+.meas tran a6 find v(acc6) at=341.60n
+.meas tran a7 find v(acc7) at=391.60n
+.meas tran s1_mv param='a1 * 1000'
+.meas tran s2_mv param='a2 * 1000'
+.meas tran s3_mv param='a3 * 1000'
+.meas tran s4_mv param='a4 * 1000'
+.meas tran s5_mv param='a5 * 1000'
+.meas tran s6_mv param='a6 * 1000'
+.meas tran s7_mv param='a7 * 1000'
 .meas tran worst_mv param='max(max(max(abs(s1_mv), abs(s2_mv)), max(abs(s3_mv), abs(s4_mv))),
 + max(max(abs(s5_mv), abs(s6_mv)), abs(s7_mv)))'
 .end
