@@ -8,6 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
 CONFIG := signoff/droop_monitor.toml
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
 
 .PHONY: all netlists sim signoff test clean
@@ -32,6 +33,7 @@ signoff: netlists
 
 test: netlists
 	tclsh tests/monitor_check.test
+	$(PYTHON) tests/kit_rules_test.py
 
 clean:
 	rm -rf build

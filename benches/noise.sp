@@ -1,7 +1,7 @@
 input-referred noise of comparator 4 in its compare phase, an estimate from .noise
 
-* static compare phase: rail switch and tap switch of c_n closed, bottom plates floating,
-* preamps on and out of reset, latch precharged. The bottom plates are held at vcm by 1 Gohm,
+* static compare phase from the clock generator: rail switch and tap switch of c_n closed, bottom
+* plates floating, preamps on and out of reset, latch precharged. The bottom plates are held at vcm by 1 Gohm,
 * whose noise integrates to kT/C on each plate and stands for the noise frozen when the
 * equaliser opens. ngspice has no periodic noise analysis, so this is a steady-state estimate.
 
@@ -18,16 +18,12 @@ vrail rail_s 0 dc 1.1 ac 1
 rrail rail_s rail 2
 xcrail rail avss cparasitic C=100p
 
-* phases held in the compare state
-vvwell vwell 0 {max(vdd, vref)}
-vsampb sampb 0 {max(vdd, vref)}
-vcompb compb 0 0
-vbot bot 0 0
-veq eq 0 0
-vpdb pdb 0 {vdd}
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-vstrobe strobe 0 0
+* clock generator held in its compare phase: clock low, enabled
+.include drivers.spice
+vdrv drv 0 {vdd}
+vclk clk_set 0 0
+xclkdrv clk_set clk drv avss bench_driver
+xclkgen clk en rail vref strobe pdb rst rstb bot eq sampb compb vwell avdd avss clkgen
 
 * comparator 4 as in the array
 xsampler rail tap4 xp xn vcm vwell sampb compb bot eq avdd avss sampler

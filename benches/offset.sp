@@ -1,6 +1,7 @@
 static offset of the seven comparators: each slice on its own rail feed, thresholds found by successive approximation
 
 .include ../spice/slice.spice
+.include ../spice/slice_loaded.spice
 .include drivers.spice
 
 * supplies and reference as in the whole-circuit fixture
@@ -23,13 +24,13 @@ xccore core 0 cparasitic C=100p
 xladder vref en tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xbias en vbn vcm avdd 0 bias
 xclkgen clk en core vref strobe pdb rst rstb bot eq sampb compb vwell avdd 0 clkgen
-xslice1 rail1 tap1 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code1 avdd 0 slice
-xslice2 rail2 tap2 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code2 avdd 0 slice
-xslice3 rail3 tap3 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code3 avdd 0 slice
-xslice4 rail4 tap4 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code4 avdd 0 slice
-xslice5 rail5 tap5 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code5 avdd 0 slice
-xslice6 rail6 tap6 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code6 avdd 0 slice
-xslice7 rail7 tap7 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code7 avdd 0 slice
+xslice1 rail1 tap1 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code1 avdd 0 slice_loaded
+xslice2 rail2 tap2 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code2 avdd 0 slice_loaded
+xslice3 rail3 tap3 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code3 avdd 0 slice_loaded
+xslice4 rail4 tap4 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code4 avdd 0 slice_loaded
+xslice5 rail5 tap5 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code5 avdd 0 slice_loaded
+xslice6 rail6 tap6 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code6 avdd 0 slice_loaded
+xslice7 rail7 tap7 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code7 avdd 0 slice_loaded
 
 * wires of the top level and the array, estimated
 xwtap1 tap1 0 cparasitic C=20f

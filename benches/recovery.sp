@@ -1,6 +1,7 @@
 one slice after large overdrives: 150 mV and 200 mV, then 5 mV of the opposite sign
 
 .include ../spice/slice.spice
+.include ../spice/slice_loaded.spice
 .include drivers.spice
 
 vavdd avdd_s 0 {vdd}
@@ -18,7 +19,7 @@ xendrv en_set en drv 0 bench_driver
 xladder vref en tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xbias en vbn vcm avdd 0 bias
 xclkgen clk en rail vref strobe pdb rst rstb bot eq sampb compb vwell avdd 0 clkgen
-xslice rail tap4 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code avdd 0 slice
+xslice rail tap4 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code avdd 0 slice_loaded
 xload code 0 cparasitic C=20f
 
 * the other six slices' sampling capacitors on their taps and the lines, as loads
