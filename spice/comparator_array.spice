@@ -9,19 +9,4 @@ xslice4 RAIL TAP4 VCM VBN VWELL SAMPB COMPB BOT EQ PDB RST RSTB STROBE EN CODE4 
 xslice5 RAIL TAP5 VCM VBN VWELL SAMPB COMPB BOT EQ PDB RST RSTB STROBE EN CODE5 AVDD AVSS slice
 xslice6 RAIL TAP6 VCM VBN VWELL SAMPB COMPB BOT EQ PDB RST RSTB STROBE EN CODE6 AVDD AVSS slice
 xslice7 RAIL TAP7 VCM VBN VWELL SAMPB COMPB BOT EQ PDB RST RSTB STROBE EN CODE7 AVDD AVSS slice
-
-* phase lines and shared nets along the array, about 120 um each
-* (estimated until the array is drawn and extracted)
-xwsampb SAMPB AVSS cparasitic C=50f
-xwcompb COMPB AVSS cparasitic C=50f
-xwbot BOT AVSS cparasitic C=50f
-xweq EQ AVSS cparasitic C=50f
-xwpdb PDB AVSS cparasitic C=50f
-xwrst RST AVSS cparasitic C=50f
-xwrstb RSTB AVSS cparasitic C=50f
-xwstrobe STROBE AVSS cparasitic C=50f
-xwrail RAIL AVSS cparasitic C=40f
-xwvcm VCM AVSS cparasitic C=40f
-xwvbn VBN AVSS cparasitic C=40f
-xwvwell VWELL AVSS cparasitic C=40f
 .ends comparator_array
