@@ -70,9 +70,9 @@ C {lab_pin.sym} 620 190 0 0 {name=l33 lab=OUTP}
 C {lab_pin.sym} 580 220 0 0 {name=l34 lab=RST}
 C {lab_pin.sym} 620 250 0 0 {name=l35 lab=OUTN}
 C {lab_pin.sym} 620 220 0 0 {name=l36 lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 220 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 220 0 0 {name=M10 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 0 {name=l37 lab=OUTP}
 C {lab_pin.sym} 780 220 0 0 {name=l38 lab=RSTB}
 C {lab_pin.sym} 820 250 0 0 {name=l39 lab=OUTN}
 C {lab_pin.sym} 820 220 0 0 {name=l40 lab=AVDD}
-T {pmos carries it while the outputs float high in power-down} 600 150 0 0 0.2 0.2 {}
+T {pmos carries it while the outputs float high in power-down, 8 um to clear 400 mV in under 1 ns at ss_cold} 600 150 0 0 0.2 0.2 {}
