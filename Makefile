@@ -11,7 +11,7 @@ CONFIG := signoff/droop_monitor.toml
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
 
-.PHONY: all netlists sim signoff test clean
+.PHONY: all netlists sim signoff test crossings clean
 
 all: netlists
 
@@ -34,6 +34,10 @@ signoff: netlists
 test: netlists
 	tclsh tests/monitor_check.test
 	$(PYTHON) tests/kit_rules_test.py
+
+# each block's shortest bench once at the crossings of the specification's ranges
+crossings: netlists
+	signoff sim benches/crossings.toml preamp latch bias clkgen ladder recovery -j 4 --out build/crossings
 
 clean:
 	rm -rf build
