@@ -6,42 +6,42 @@ whole droop monitor from sleep: wake-up, thresholds 5 mV either side, range ends
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
 
 * held at 1.105 V through wake-up, then each threshold from below and above and the range ends, with
-* the rail stepping 3.15 ns after the clock source rises (3.08 ns after the clk pin), just after the
+* the rail stepping 2.0 ns after the clock source rises (1.93 ns after the clk pin), just after the
 * sampling instant at tt. Then 150 mV overdrives followed by 5 mV of the opposite sign, stepped 1.0 ns
 * after the clock source, once the previous code is out, so that the rail has settled through its 2 ohm
 * and 100 pF before the sample; one 100 mV droop among them again lands just after the sampling instant.
 * Edges are 100 ps.
 vrailset rail_set 0 pwl(0 1.105
-+ 68.10n 1.105 68.20n 1.020
-+ 73.10n 1.020 73.20n 1.030
-+ 78.10n 1.030 78.20n 1.045
-+ 83.10n 1.045 83.20n 1.055
-+ 88.10n 1.055 88.20n 1.070
-+ 93.10n 1.070 93.20n 1.080
-+ 98.10n 1.080 98.20n 1.095
-+ 103.10n 1.095 103.20n 1.105
-+ 108.10n 1.105 108.20n 1.120
-+ 113.10n 1.120 113.20n 1.130
-+ 118.10n 1.130 118.20n 1.145
-+ 123.10n 1.145 123.20n 1.155
-+ 128.10n 1.155 128.20n 1.170
-+ 133.10n 1.170 133.20n 1.180
-+ 138.10n 1.180 138.20n 1.300
-+ 143.10n 1.300 143.20n 0.950
-+ 148.10n 0.950 148.20n 1.180
-+ 153.10n 1.180 153.20n 1.170
-+ 158.10n 1.170 158.20n 1.155
-+ 163.10n 1.155 163.20n 1.145
-+ 168.10n 1.145 168.20n 1.130
-+ 173.10n 1.130 173.20n 1.120
-+ 178.10n 1.120 178.20n 1.105
-+ 183.10n 1.105 183.20n 1.095
-+ 188.10n 1.095 188.20n 1.080
-+ 193.10n 1.080 193.20n 1.070
-+ 198.10n 1.070 198.20n 1.055
-+ 203.10n 1.055 203.20n 1.045
-+ 208.10n 1.045 208.20n 1.030
-+ 213.10n 1.030 213.20n 1.020
++ 66.95n 1.105 67.05n 1.020
++ 71.95n 1.020 72.05n 1.030
++ 76.95n 1.030 77.05n 1.045
++ 81.95n 1.045 82.05n 1.055
++ 86.95n 1.055 87.05n 1.070
++ 91.95n 1.070 92.05n 1.080
++ 96.95n 1.080 97.05n 1.095
++ 101.95n 1.095 102.05n 1.105
++ 106.95n 1.105 107.05n 1.120
++ 111.95n 1.120 112.05n 1.130
++ 116.95n 1.130 117.05n 1.145
++ 121.95n 1.145 122.05n 1.155
++ 126.95n 1.155 127.05n 1.170
++ 131.95n 1.170 132.05n 1.180
++ 136.95n 1.180 137.05n 1.300
++ 141.95n 1.300 142.05n 0.950
++ 146.95n 0.950 147.05n 1.180
++ 151.95n 1.180 152.05n 1.170
++ 156.95n 1.170 157.05n 1.155
++ 161.95n 1.155 162.05n 1.145
++ 166.95n 1.145 167.05n 1.130
++ 171.95n 1.130 172.05n 1.120
++ 176.95n 1.120 177.05n 1.105
++ 181.95n 1.105 182.05n 1.095
++ 186.95n 1.095 187.05n 1.080
++ 191.95n 1.080 192.05n 1.070
++ 196.95n 1.070 197.05n 1.055
++ 201.95n 1.055 202.05n 1.045
++ 206.95n 1.045 207.05n 1.030
++ 211.95n 1.030 212.05n 1.020
 + 215.95n 1.020 216.05n 1.180
 + 220.95n 1.180 221.05n 1.020
 + 225.95n 1.020 226.05n 1.180
@@ -50,7 +50,7 @@ vrailset rail_set 0 pwl(0 1.105
 + 240.95n 1.095 241.05n 0.950
 + 245.95n 0.950 246.05n 1.105
 + 250.95n 1.105 251.05n 1.180
-+ 258.10n 1.180 258.20n 1.080
++ 256.95n 1.180 257.05n 1.080
 + 260.95n 1.080 261.05n 1.300
 + 265.95n 1.300 266.05n 1.170
 + 270.95n 1.170 271.05n 0.950
