@@ -1,4 +1,4 @@
-standby current in sleep with the clock running, rail at 0, 0.95 and 1.30 V, with a per-block breakdown
+standby current in sleep with the clock running, with a per-block breakdown, and power per block when running
 
 .include harness.spice
 
@@ -29,6 +29,7 @@ xsplit_array array_rail s_tap1 s_tap2 s_tap3 s_tap4 s_tap5 s_tap6 s_tap7 s_vcm s
 
 .save i(vavdd) i(vvref) i(vsrail) i(vsplit_avdd) i(vsplit_vref) i(vsense_ladder) i(vsense_bias)
 .save i(vsense_clk_avdd) i(vsense_clk_rail) i(vsense_clk_vref) i(vsense_array_avdd) i(vsense_array_rail)
+.save v(avdd_s) v(vref_s)
 
 * current drawn by the top alone (source minus the sense copy) over the last 50 ns of 150 ns, uA
 .control
@@ -94,5 +95,22 @@ if total_130 > current_ua
   let current_ua = total_130
 end
 print total_0 total_095 total_130 current_ua
+
+* running at 200 MS/s with the rail at 1.10 V: power per block over the last six cycles, uW
+let supply = v(avdd_s)[0]
+let reference = v(vref_s)[0]
+set supply = "$&supply"
+set reference = "$&reference"
+alter ven dc = $supply
+alter vrailset dc = 1.10
+tran 50p 80n 0 100p
+let ladder = i(vsense_ladder) * $reference * 1e6
+let bias = i(vsense_bias) * $supply * 1e6
+let clkgen = (i(vsense_clk_avdd) * $supply + i(vsense_clk_rail) * 1.10 + i(vsense_clk_vref) * $reference) * 1e6
+let array = (i(vsense_array_avdd) * $supply + i(vsense_array_rail) * 1.10) * 1e6
+meas tran ladder_uw avg ladder from=50.025n to=80.025n
+meas tran bias_uw avg bias from=50.025n to=80.025n
+meas tran clkgen_uw avg clkgen from=50.025n to=80.025n
+meas tran array_uw avg array from=50.025n to=80.025n
 .endc
 .end
