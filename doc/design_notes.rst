@@ -251,3 +251,47 @@ maximum step defaults to the print step ran four times slower than one with a ma
 doubled the monitor bench, so whole-circuit decks start their transient from the control block and carry no
 ``.tran`` card, and their measures are control-block ``meas`` commands. ``eq`` is an
 operator in the control language, so ``v(eq)`` cannot be written with ``wrdata``.
+
+Corner work
+-----------
+
+Failures met while the corners and mismatch were closed. Scratch runs drive one slice, or the seven slices on
+the real ladder and bias, with ideal phase sources at the cycle of the clock generator, so that the slice could
+be studied before the clock generator was rebuilt. They are not part of the project.
+
+Reset switch off at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the preamplifiers powered down, their outputs float up to about 0.7 V at ss_cold. The NMOS reset switch
+then has 0.38 V of gate drive against a threshold near 0.48 V, and the 2 um PMOS has about 0.18 V of overdrive,
+so 420 mV of preamp 1 output and 27 mV of preamp 2 output were left when the preamplifiers woke. A 5 mV input
+after a -150 mV cycle then decided wrong (preamp 2 output 0.8 mV at the strobe). An 8 um PMOS clears the outputs
+to under 2 mV within the reset phase, and the same input gives 35 mV at the strobe (scratch slice, ss_cold).
+
+Bottom-plate edges at the sampling instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the VCM switches opening only 50 ps before the equaliser, the charge of both edges pulled XP and XN down by
+up to 200 mV and the tap by 84 mV just as the equaliser opened. C_P and C_N followed the tap through switches of
+unequal load, so XP - XN sampled -0.55 mV of error (scratch slice, ss_cold). Opening the VCM switches 0.35 ns
+before the equaliser lets that transient settle first, and the sampled error fell to -0.06 mV.
+
+Sample switch opening seen by the awake preamplifiers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Between the sample switch opening and the compare switch closing, C_P's top plate floats, and the sample switch's
+gate edge lifts it by about 45 mV. XP follows by about 30 mV for 0.1 ns. The final XP - XN is unaffected, since
+the compare switch then forces the plate to the rail, but the preamplifiers are awake and integrate the transient,
+which is worth a third of a 5 mV overdrive. Every comparator tripped 1.4 to 1.8 mV early (seven slices on the
+real ladder, scratch). The preamplifier reset is now held until the compare switches have closed, and the error
+fell to -0.5 to -0.6 mV. Releasing the reset 0.15 ns later spread it to -1.0 to -0.3 mV across the slices.
+
+Quantised offset figures
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first offset bench stepped the rail 4 mV a clock, so each threshold was known to +-2 mV and the 20-sample
+spread was quantised. The systematic bench stepped 1 mV over +-5 mV around each threshold. Both now find each
+threshold by successive approximation: each slice of the offset bench has its own rail feed, and the systematic
+bench takes the comparators one after another on the shared rail. Nine decisions bound a threshold within
+62.5 uV over +-32 mV. The offset bench simulates 92 ns instead of 290 ns, and the systematic bench 397 ns instead
+of 460 ns.
