@@ -10,8 +10,10 @@ NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/droop_monitor.toml
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
+LAYOUT_DIR := build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim signoff test crossings clean
+.PHONY: all netlists sim signoff test crossings layout layout-png clean
 
 all: netlists
 
@@ -38,6 +40,23 @@ test: netlists
 # each block's shortest bench once at the crossings of the specification's ranges
 crossings: netlists
 	signoff sim benches/crossings.toml preamp latch bias clkgen ladder recovery -j 4 --out build/crossings
+
+# the comparator array, drawn from nothing by its Magic script; the script stops on a device size that
+# differs from the schematic, and Magic exits cleanly even then, so the log is checked
+layout: $(LAYOUT_DIR)/comparator_array.gds
+
+$(LAYOUT_DIR)/comparator_array.gds: layout/comparator_array.tcl $(NETLIST_DIR)/sampler.spice $(NETLIST_DIR)/preamp.spice $(NETLIST_DIR)/latch.spice
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_array.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1
+	@grep -q '^comparator_array: ' $(LAYOUT_DIR)/magic.log || { grep -i -B2 -A2 error $(LAYOUT_DIR)/magic.log; exit 1; }
+	@test -s $@
+
+# a small picture of the array, committed with the documents
+layout-png: doc/comparator_array_layout.png
+
+doc/comparator_array_layout.png: layout/render.py $(LAYOUT_DIR)/comparator_array.gds
+	$(PYTHON) layout/render.py $(LAYOUT_DIR)/comparator_array.gds $@
 
 clean:
 	rm -rf build
