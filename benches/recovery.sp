@@ -54,7 +54,8 @@ brailset rail_set 0 v = 'v(vref) * 44 / 48 + v(overdrive)'
 rrail rail_set rail 2
 xcrail rail 0 cparasitic C=10p
 
-.tran 10p 101n 0 50p
+* the operating point of the sleeping circuit fails at ss_cold, so the run starts from all nodes at zero
+.tran 10p 101n 0 50p uic
 .save v(rail) v(code) v(vref) v(avdd)
 
 * each code 1.0 ns after the clock source that strobes it; a high code belongs to a rail above

@@ -26,13 +26,14 @@ xdut avdd avss vrail vref clk en code1 code2 code3 code4 code5 code6 code7 droop
 .save v(xdut.tap1) v(xdut.tap7) v(xdut.xarray.xslice1.xp) v(xdut.xarray.xslice1.xn)
 .save v(xdut.xarray.xslice1.xsampler.topp) v(xdut.xarray.xslice7.xsampler.topp)
 
-* current into each pin over the last 50 ns of each case, uA
-.meas tran avdd_no_avdd avg par('-i(vavdd)*1e6') from=150n to=200n
-.meas tran vref_no_avdd avg par('-i(vvref)*1e6') from=150n to=200n
-.meas tran rail_no_avdd avg par('i(vsrail)*1e6') from=150n to=200n
-.meas tran avdd_no_vref avg par('-i(vavdd)*1e6') from=350n to=400n
-.meas tran vref_no_vref avg par('-i(vvref)*1e6') from=350n to=400n
-.meas tran rail_no_vref avg par('i(vsrail)*1e6') from=350n to=400n
+* current into each pin over the 50 ns before the next supply moves, so that no ramp charges the
+* decoupling in the window, uA
+.meas tran avdd_no_avdd avg par('-i(vavdd)*1e6') from=140n to=190n
+.meas tran vref_no_avdd avg par('-i(vvref)*1e6') from=140n to=190n
+.meas tran rail_no_avdd avg par('i(vsrail)*1e6') from=140n to=190n
+.meas tran avdd_no_vref avg par('-i(vavdd)*1e6') from=340n to=390n
+.meas tran vref_no_vref avg par('-i(vvref)*1e6') from=340n to=390n
+.meas tran rail_no_vref avg par('i(vsrail)*1e6') from=340n to=390n
 .meas tran avdd_no_rail avg par('-i(vavdd)*1e6') from=550n to=600n
 .meas tran vref_no_rail avg par('-i(vvref)*1e6') from=550n to=600n
 .meas tran rail_no_rail avg par('i(vsrail)*1e6') from=550n to=600n
