@@ -65,12 +65,13 @@ bavddpower avdd_power 0 v = '-v(avdd_s) * i(vavdd)'
 bvrefpower vref_power 0 v = '-v(vref_s) * i(vvref)'
 brailpower rail_power 0 v = 'v(rail) * i(vsrail)'
 
-* differences and phase copies for the measures; eq is an operator in the control language
-bx1 x1_diff 0 v = 'v(xdut.xarray.xslice1.xp) - v(xdut.xarray.xslice1.xn)'
-bx4 x4_diff 0 v = 'v(xdut.xarray.xslice4.xp) - v(xdut.xarray.xslice4.xn)'
-bp1 p1_diff 0 v = 'v(xdut.xarray.xslice1.p1p) - v(xdut.xarray.xslice1.p1n)'
-bp4 p4_diff 0 v = 'v(xdut.xarray.xslice4.p1p) - v(xdut.xarray.xslice4.p1n)'
-bq4 q4_diff 0 v = 'v(xdut.xarray.xslice4.p2p) - v(xdut.xarray.xslice4.p2n)'
+* differences and phase copies for the measures; eq is an operator in the control language, and the
+* array is the extracted one, whose flat netlist names an inner net xsliceK_net
+bx1 x1_diff 0 v = 'v(xdut.xarray.xslice1_xp) - v(xdut.xarray.xslice1_xn)'
+bx4 x4_diff 0 v = 'v(xdut.xarray.xslice4_xp) - v(xdut.xarray.xslice4_xn)'
+bp1 p1_diff 0 v = 'v(xdut.xarray.xslice1_p1p) - v(xdut.xarray.xslice1_p1n)'
+bp4 p4_diff 0 v = 'v(xdut.xarray.xslice4_p1p) - v(xdut.xarray.xslice4_p1n)'
+bq4 q4_diff 0 v = 'v(xdut.xarray.xslice4_p2p) - v(xdut.xarray.xslice4_p2n)'
 bsample sample_phase 0 v = 'v(xdut.eq)'
 breset reset_phase 0 v = 'v(xdut.rst)'
 bstrobe strobe_phase 0 v = 'v(xdut.strobe)'

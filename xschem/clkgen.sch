@@ -679,7 +679,7 @@ C {lab_pin.sym} 1780 3580 0 0 {name=l498 lab=ENLB}
 C {lab_pin.sym} 1820 3610 0 0 {name=l499 lab=PDB}
 C {lab_pin.sym} 1820 3580 0 0 {name=l500 lab=AVDD}
 T {reset} 0 3800 0 0 0.3 0.3 {}
-T {rst and rstb rise with pdb but hold until compb falls: the awake preamps would otherwise integrate the kick of the floating top plate between sample-off and compare-on. the ENLB stack keeps the wide rst pull-up off in sleep} 0 3830 0 0 0.2 0.2 {}
+T {rst and rstb rise with pdb and hold until apd falls after the clock's falling edge, 0.6 ns or more into the compare phase. the awake preamps would otherwise integrate the kick of the floating top plate between sample-off and compare-on, and a rail still settling as the compare switches close. the ENLB stack keeps the wide rst pull-up off in sleep} 0 3830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3930 0 0 {name=M119 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3900 0 0 {name=l501 lab=RSTB}
 C {lab_pin.sym} -20 3930 0 0 {name=l502 lab=APD}
@@ -687,7 +687,7 @@ C {lab_pin.sym} 20 3960 0 0 {name=l503 lab=RSTBMID}
 C {lab_pin.sym} 20 3930 0 0 {name=l504 lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 3930 0 0 {name=M120 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3900 0 0 {name=l505 lab=RSTBMID}
-C {lab_pin.sym} 180 3930 0 0 {name=l506 lab=COMPB}
+C {lab_pin.sym} 180 3930 0 0 {name=l506 lab=APD}
 C {lab_pin.sym} 220 3960 0 0 {name=l507 lab=AVSS}
 C {lab_pin.sym} 220 3930 0 0 {name=l508 lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3930 0 0 {name=M121 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -697,7 +697,7 @@ C {lab_pin.sym} 420 3960 0 0 {name=l511 lab=RSTB}
 C {lab_pin.sym} 420 3930 0 0 {name=l512 lab=AVDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3930 0 0 {name=M122 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3900 0 0 {name=l513 lab=AVDD}
-C {lab_pin.sym} 580 3930 0 0 {name=l514 lab=COMPB}
+C {lab_pin.sym} 580 3930 0 0 {name=l514 lab=APD}
 C {lab_pin.sym} 620 3960 0 0 {name=l515 lab=RSTB}
 C {lab_pin.sym} 620 3930 0 0 {name=l516 lab=AVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3930 0 0 {name=M123 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -712,12 +712,12 @@ C {lab_pin.sym} 1020 3960 0 0 {name=l523 lab=RSTX}
 C {lab_pin.sym} 1020 3930 0 0 {name=l524 lab=AVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3930 0 0 {name=M125 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3900 0 0 {name=l525 lab=RSTXM1}
-C {lab_pin.sym} 1180 3930 0 0 {name=l526 lab=COMPB}
+C {lab_pin.sym} 1180 3930 0 0 {name=l526 lab=APD}
 C {lab_pin.sym} 1220 3960 0 0 {name=l527 lab=AVSS}
 C {lab_pin.sym} 1220 3930 0 0 {name=l528 lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3930 0 0 {name=M126 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 3900 0 0 {name=l529 lab=AVDD}
-C {lab_pin.sym} 1380 3930 0 0 {name=l530 lab=COMPB}
+C {lab_pin.sym} 1380 3930 0 0 {name=l530 lab=APD}
 C {lab_pin.sym} 1420 3960 0 0 {name=l531 lab=RSTX}
 C {lab_pin.sym} 1420 3930 0 0 {name=l532 lab=AVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3930 0 0 {name=M127 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
