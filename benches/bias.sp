@@ -20,9 +20,10 @@ ven en_in 0 pwl(0 {clocked*vdd} {enable_time} {clocked*vdd} {enable_time+50p} 0 
 xen_driver en_in en avdd 0 bench_inverter
 
 * phases held as at 2.6 ns of the cycle in the ramp run (preamps on, bottom plates on vcm),
-* and running from their sleep values at enable_time in the clocked run
+* and running from their sleep values at enable_time in the clocked run; the preamps are
+* powered from 1.45 ns to 5.45 ns after each clock edge
 .param t0=enable_time
-vpdb pdb_in 0 pulse({clocked*vdd} 0 {t0+2.55n} 50p 50p 2.85n 5n)
+vpdb pdb_in 0 pulse({clocked*vdd} 0 {t0+1.45n} 50p 50p 3.95n 5n)
 vrst rst_in 0 pulse({vdd} {(1-clocked)*vdd} {t0+0.45n} 50p 50p 2.05n 5n)
 vrstb rstb_in 0 pulse(0 {clocked*vdd} {t0+0.45n} 50p 50p 2.05n 5n)
 vbot bot_in 0 pulse({clocked*vdd} 0 {t0+0.45n} 50p 50p 2.40n 5n)
@@ -159,9 +160,9 @@ let sample_tail = vector(2*cycles)
 let sample_vcm = vector(cycles)
 let cycle = 0
 while cycle lt cycles
-  let t315 = 5n + 5n*cycle + 3.15n
-  let t510 = t315 + 1.95n
-  let t290 = t315 - 0.25n
+  let t315 = 5n + 5n*cycle + 2.05n
+  let t510 = t315 + 3.05n
+  let t290 = t315 + 0.85n
   meas tran i315 find tail at=$&t315
   meas tran i510 find tail at=$&t510
   meas tran v290 find v(vcm) at=$&t290
@@ -208,15 +209,24 @@ if ramp_ns gt step_ns
   let startup_ns = ramp_ns
 end
 
-* vcm at the sampling instant within 10 mV of its clocked value
+* vcm at the sampling instant within 10 mV of its clocked value, and its error at the first
+* sampling instant after the start-up time
 let vcm_ns = 0
+let vcm_start = -1
 let cycle = 0
 while cycle lt cycles
   if abs(sample_vcm[cycle] - final_vcm) gt 0.01
-    let vcm_ns = 1e9*(sample_time[2*cycle] - 0.25n - 5n)
+    let vcm_ns = 1e9*(sample_time[2*cycle] + 0.85n - 5n)
+  end
+  if vcm_start lt 0 and 1e9*(sample_time[2*cycle] + 0.85n - 5n) ge startup_ns
+    let vcm_start = cycle
   end
   let cycle = cycle + 1
 end
+if vcm_start lt 0
+  let vcm_start = cycles - 1
+end
+let vcm_err_mv = 1e3*abs(sample_vcm[vcm_start] - final_vcm)
 
 * steady clocked figures from the last three cycles against the held dc state
 let dev315 = 0
@@ -237,10 +247,10 @@ while cycle lt cycles
 end
 let tail_dev_315_pct = 100*dev315/tail_dc
 let tail_dev_510_pct = 100*dev510/tail_dc
-let vcm_err_mv = 1e3*vcm_dev
+let vcm_clocked_mv = 1e3*vcm_dev
 meas tran clocked_supply avg v(avdd) from=150n to=160n
 meas tran bias_current avg i(vbias_supply) from=150n to=160n
 let power_mw = 1e3*bias_current*clocked_supply
-print step_ns startup_ns vcm_ns tail_dev_315_pct tail_dev_510_pct vcm_err_mv power_mw
+print step_ns startup_ns vcm_ns vcm_err_mv vcm_clocked_mv tail_dev_315_pct tail_dev_510_pct power_mw
 .endc
 .end

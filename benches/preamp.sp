@@ -4,9 +4,10 @@ preamp transfer with its next stage as load, slow up and down sweep
 vavdd avdd 0 {vdd}
 vavss avss 0 0
 
-* tail bias: 50 uA into a tail-sized diode
-ibias avdd vbn 50u
-xmbias vbn vbn avss avss sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+* tail bias from the bias cell, enabled from the start so the operating point is its settled state
+xbias avdd vbn vcm avdd avss bias
+xwvbn vbn avss cparasitic C=60f
+xwvcm vcm avss cparasitic C=60f
 
 * input common mode from a replica with inputs and outputs tied, so it tracks the load
 xreplica cm cm cm cm vbn avdd 0 avss avdd avss preamp

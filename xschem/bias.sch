@@ -43,13 +43,13 @@ C {sg13g2_pr/rppd.sym} 900 20 0 0 {name=R1 w=2e-6 l=80e-6 model=rppd body=AVSS s
 C {lab_pin.sym} 900 -10 0 0 {name=l21 lab=RS}
 C {lab_pin.sym} 900 50 0 0 {name=l22 lab=AVSS}
 T {10 kohm, 6 ua per branch at tt} 880 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 20 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 20 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -10 0 0 {name=l23 lab=AVDD}
 C {lab_pin.sym} 1180 20 0 0 {name=l24 lab=NP}
 C {lab_pin.sym} 1220 50 0 0 {name=l25 lab=NP}
 C {lab_pin.sym} 1220 20 0 0 {name=l26 lab=AVDD}
-T {l=1u for mirror accuracy} 1180 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 20 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {l=0.5u, with 1u the gate load on np made the core settle in 27 ns at ss_cold} 1180 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 20 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -10 0 0 {name=l27 lab=AVDD}
 C {lab_pin.sym} 1480 20 0 0 {name=l28 lab=NP}
 C {lab_pin.sym} 1520 50 0 0 {name=l29 lab=NG}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 880 340 0 0 {name=l42 lab=NG}
 C {lab_pin.sym} 920 370 0 0 {name=l43 lab=SS}
 C {lab_pin.sym} 920 340 0 0 {name=l44 lab=AVSS}
 T {releases once the core conducts} 880 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 310 0 0 {name=l45 lab=NP}
 C {lab_pin.sym} 1180 340 0 0 {name=l46 lab=SU}
 C {lab_pin.sym} 1220 370 0 0 {name=l47 lab=SS}
 C {lab_pin.sym} 1220 340 0 0 {name=l48 lab=AVSS}
-T {pulls the pmos gates down from zero current} 1180 400 0 0 0.2 0.2 {}
+T {pulls the pmos gates down from zero current, half width to limit the overshoot} 1180 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 340 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 310 0 0 {name=l49 lab=SS}
 C {lab_pin.sym} 1480 340 0 0 {name=l50 lab=EN}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 1520 370 0 0 {name=l51 lab=AVSS}
 C {lab_pin.sym} 1520 340 0 0 {name=l52 lab=AVSS}
 T {foot, open in sleep} 1480 400 0 0 0.2 0.2 {}
 T {vbn regulated diode} 0 540 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M7 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M7 l=0.5u w=3.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l53 lab=AVDD}
 C {lab_pin.sym} -20 660 0 0 {name=l54 lab=NP}
 C {lab_pin.sym} 20 690 0 0 {name=l55 lab=D}
 C {lab_pin.sym} 20 660 0 0 {name=l56 lab=AVDD}
-T {twice the branch current} -20 720 0 0 0.2 0.2 {}
+T {twice the branch current, 3.8u keeps vbn where the 1u mirrors had it} -20 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l57 lab=D}
 C {lab_pin.sym} 280 660 0 0 {name=l58 lab=VBN}
@@ -242,12 +242,12 @@ C {lab_pin.sym} 2720 1970 0 0 {name=l151 lab=AVSS}
 C {lab_pin.sym} 2720 1940 0 0 {name=l152 lab=AVSS}
 T {wake timer} 0 2140 0 0 0.3 0.3 {}
 T {bst is high from en until tm, charged from the core, crosses the nor threshold} 0 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=M33 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 0 {name=l153 lab=AVDD}
 C {lab_pin.sym} -20 2260 0 0 {name=l154 lab=NP}
 C {lab_pin.sym} 20 2290 0 0 {name=l155 lab=TM}
 C {lab_pin.sym} 20 2260 0 0 {name=l156 lab=AVDD}
-T {1.5 ua from the core} -20 2320 0 0 0.2 0.2 {}
+T {a quarter of the core current, 1.9 ua at tt} -20 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 2260 0 0 {name=C5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2230 0 0 {name=l157 lab=TM}
 C {lab_pin.sym} 300 2290 0 0 {name=l158 lab=AVSS}
