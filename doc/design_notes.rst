@@ -295,3 +295,86 @@ threshold by successive approximation: each slice of the offset bench has its ow
 bench takes the comparators one after another on the shared rail. Nine decisions bound a threshold within
 62.5 uV over +-32 mV. The offset bench simulates 92 ns instead of 290 ns, and the systematic bench 397 ns instead
 of 460 ns.
+
+Clock generator spread
+~~~~~~~~~~~~~~~~~~~~~~
+
+Inverter chains spread 2.4 times between the corners (five stages took 0.17 ns at ff_hot and 0.42 ns at
+ss_cold), so no chain could hold the sampling instant within 1.5 to 2.5 ns and close the compare switches by
+2.45 ns at both. A plain RC with a half-supply detector spread 1.46 to 1.7 times. The delays are now an RC sensed
+at an NMOS threshold against a weak pull-up, whose trip moves with Vtn and cancels most of the gate spread. The
+sampling instant lands at 1.56, 1.61 and 1.84 ns (ff_hot, tt, ss_cold; clkgen bench). The same compensation
+depends on temperature, so the crossings of slow devices at 105 C and fast devices at 0 C spread the window by
+0.65 ns.
+
+The inverting level shifter's slow edge took five gates (250 to 310 ps at ss_cold) on the sample-off and
+compare-off paths. The shifter is now non-inverting, with its output NMOS driven from the input and the PMOS gate
+pulled either way by the input, two gates an edge. A request that sensed the other switch's line at half the
+supply read it as off before the switch was off (the compare switch turns off only at 0.99 V at ff_hot), and the
+sample-on gap fell to 80 ps. The sense is now a VWELL-domain NAND whose narrow NMOS makes it trip near the
+switch's own threshold.
+
+Well selector with AVDD absent
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With AVDD absent and the rail 0.1 V above VREF, both selector pairs were below threshold. The AVDD switch's own
+leakage pulled VWELL to 0.91 V at ss_cold, and the half-on top-plate switches fed 4.6 uA from the rail into the
+ladder. The second VREF device now sees the rail less a PMOS threshold, through a 1 uA sink enabled only while
+AVDD is absent, so VWELL holds 1.2 V. A keeper that pulled the level shifter's output-PMOS gate with its own gate
+on the input crowbarred while AVDD was absent and now takes its source from AVDD. The old sequencing bench
+averaged pin currents over windows that included the supply ramps and read 73 uA of which most was ramp charge.
+The windows now end before each ramp. With EN high VWELL is AVDD, because the line drivers' current must come
+from a switch that is fully on.
+
+Double-tail latch
+~~~~~~~~~~~~~~~~~
+
+The StrongARM's internal nodes stalled near mid-rail at 1.08 V with a 0.54 V input common mode, so it was
+replaced by a double-tail latch whose second stage has two devices from AVDD to its outputs. In the first version
+the NAND set-reset latch needed three gates to reset OUT (0.38 ns from ON to OUT at ss_cold). ON now pulls OUT down
+directly and OP sets it through one NAND, and the +-2 mV delay at ss_cold fell from 0.79 ns to about 0.6 ns. One
+strobe switch shared by the second-stage PMOS pair integrated their mismatch onto OP and ON (1.0 mV of offset per
+mV of threshold mismatch, 9.6 mV one sigma). A switch for each side cut that to 0.3 mV/mV and 7.4 mV (20 seeds at
+tt, scratch deck). The first stage costs about 25 fC a cycle, mostly the input pair's channel charge, so its power
+scales with the input area and so with the offset. The latch takes 18.4 uW at tt.
+
+Bias start-up at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold the kick held the start-up node at 0.2 V, the core overshot by 85 % and the beta multiplier alone took
+27 ns to come within 1 %, because of the gate load of the 1 um mirrors. With 0.5 um mirrors and a half-width kick
+device it settles in 20 ns at ss_cold and 13 ns at tt. The bias as a whole still takes 34.3 ns at ss_cold (bias
+bench). The 25 uA boost pull-down leaves the 4 um VBN follower without headroom at 1.08 V, so VBN sits 5 mV low
+until the boost ends near 30 ns, and VCM then relaxes with the replica's own time constant of about 30 ns. An
+8 um follower or a second follower during the boost made VBN follow the core's overshoot and ring (41 to 63 ns),
+removing the pull-down gave 57 ns at ss_cold, and a longer boost stepped VCM by 6 mV at its end.
+
+Drawn array
+~~~~~~~~~~~
+
+On the first extracted array every comparator read low 5 mV above its threshold at tt. The extracted latch
+decided +2 mV and +20 mV the wrong way because the STROBE track ran beside the XA track only (1.1 fF against
+0.2 fF to XB) and the input and tail tracks coupled unequally to the two drain nodes. The tracks are now mirrored
+with equal neighbours on both sides. The reset PMOS's gate riser sat beside the OUTN track (0.71 fF against
+0.44 fF to OUTP), so preamp 2 began each compare phase at -4 mV with no input. Its gate contact now sits on the far
+side, at 0.15 and 0.18 fF. The equaliser and bottom-plate gate lines first crossed only XP (0.26 fF against 0.16 fF
+to XN) and now run between or beyond both tracks. After these repairs code_errors at tt went from 14 to 0
+(array bench, extracted).
+
+Reset release and rail steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reset released 0.3 ns after the compare switches closed, a rail step arriving with the compare switches
+(85 mV down to 5 mV below comparator 1, and 230 mV up to 5 mV above comparator 7) was still settling through the
+rail's 2 ohm and 100 pF when the preamplifiers began to integrate, and both decided wrong at tt and ff_hot (monitor
+bench, schematic array). The reset now holds until the delayed clock's falling edge, 1.2 ns after the compare
+switches close, and every code was right at tt and ss_cold in the same run. The CLK high time therefore sets the
+end of the reset, and the preamplifiers integrate for about 2 ns.
+
+Power at 200 MS/s
+~~~~~~~~~~~~~~~~~
+
+The longer compare phase keeps the preamplifiers on for about 87 % of the cycle instead of 58 %, and the clock
+generator with its VWELL-domain bottom-plate and equaliser drivers takes 0.51 mW in the circuit. Power per block at
+tt is 0.29 mW ladder, 0.10 mW bias, 0.51 mW clock generator and 0.85 mW array, 1.76 mW in all (standby bench,
+schematic, before the latch and bias of this work), against 1.42 mW for the first circuit.

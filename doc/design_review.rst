@@ -119,3 +119,126 @@ Second review
      - moderate
      - The codes row is judged on the extracted array at all three corners.
      - codes stays on the pending list until the array is drawn and extracted.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists and the waveforms of the monitor bench, with the
+clock source edge at 0 ns. Each repair below lists the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ss_cold the phases landed late (STROBE 0.33 ns, sampling instant 3.41 ns, compare switches closed at
+       4.02 ns), leaving the preamplifiers 1.3 ns of compare phase. At ff_hot the VCM switches, the equaliser
+       and the sample switches opened within 64 ps.
+     - serious
+     - Every phase comes from the rising clock edge. The sampling instant is set by an RC delay sensed at an
+       NMOS threshold, whose trip cancels most of the gate spread. Each switch request reads the other line
+       through a gate that trips near the switch's own threshold.
+     - clkgen bench prints every phase time at each corner, measured at each switch's threshold. Own rows
+       strobe_delay, sampling_instant, compare_on_time, compare_phase and the phase_gap rows.
+   * - C2
+     - At ss_cold XP and XN sat 70 mV above VCM late in the sample phase and fell as the preamplifiers woke,
+       so the tap dipped 37 mV at the sampling instant and comparators 5 to 7 decided wrong 5 mV below their
+       thresholds.
+     - serious
+     - The VCM switches open 0.5 ns before the equaliser, so their edge settles before the sampling instant.
+       The preamplifier reset is held into the compare phase, so the awake preamplifiers integrate neither the
+       top-plate kick between sample-off and compare-on nor a rail still settling.
+     - monitor bench at the three corners (codes, own row reset_residue); own row phase_gap_bottom_plate.
+   * - C3
+     - After a 230 mV rail move at the start of the compare phase the positive-feedback load stayed on one side
+       (ff_hot, comparator 7), and the chain gain at the strobe was 3.6 at tt.
+     - serious
+     - The compare phase lengthens to 2.8 to 3.3 ns, the reset PMOS across the preamplifier outputs widens to
+       8 um, and the reset is released only after the clock's falling edge. Power per block is reported.
+     - monitor bench (overdrive_recovery, chain_gain); recovery bench, one slice after 150 mV and 200 mV (own row
+       slice_recovery); standby bench prints power per block when running.
+   * - C4
+     - The StrongARM latch, four devices high, resolved +-2 mV in 0.95 ns at 1.08 V and 0 C.
+     - serious
+     - A double-tail latch. CODE must be valid 0.8 ns after CLK rises at every corner.
+     - latch bench, CODE at 0.8, 3.0 and 4.9 ns after each edge with STROBE at 0.15 ns (own row code_held);
+       clock_to_code_ns printed.
+   * - C5
+     - Bias start-up took 65 ns at ss_cold against 25 ns.
+     - serious
+     - See the design notes, Bias generator.
+     - bias bench (bias_startup row).
+   * - C6
+     - With AVDD absent the well selector held VWELL at 0.88 to 0.98 V when VRAIL and VREF were within a
+       threshold of each other: 73 uA into a pin and 0.44 V of forward bias.
+     - serious
+     - A second VREF device sees the rail less a PMOS threshold through a 1 uA sink that is enabled only while
+       AVDD is absent, so VWELL holds the maximum.
+     - sequencing bench at ss_cold and ff_hot (own rows sequencing_forward_bias and sequencing_pin_current).
+   * - C7
+     - The offset bench stepped the rail 4 mV a clock, so every threshold was known to +-2 mV.
+     - moderate
+     - Each slice on its own rail feed, with the real ladder, bias and clock generator, and each threshold found
+       by nine decisions of a successive approximation to within 62.5 uV. The systematic bench does the same
+       on the shared rail, one comparator after another.
+     - offset bench (offset rows, 20 samples); systematic bench.
+   * - C8
+     - The preamp and latch benches took VBN from an ideal 50 uA source into a diode, and the noise bench held
+       the phases with ideal sources.
+     - moderate
+     - The preamp and latch benches take VBN from the bias cell, and the noise bench holds the clock generator
+       in its compare phase.
+     - preamp, latch and noise benches.
+   * - C9
+     - The reset-switch fault patched the preamp schematic, which stops reaching the simulation once the monitor
+       bench runs the extracted array.
+     - serious
+     - The fault is aimed at a one-slice schematic bench: 150 mV and 200 mV, then 5 mV of the opposite sign.
+     - recovery bench at the three corners (own row slice_recovery); the fault preamp_reset_open.
+
+Review of the plan for the corners, the drawn array and the model
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A model whose offsets come from the same whole-circuit staircase returns the transistors' thresholds by
+       construction, whatever the circuit does.
+     - serious
+     - The model's parameters come from block benches, and the fault that must move the model swaps two taps
+       in the top netlist.
+     - model_thresholds and that fault, not built yet (pending).
+   * - W2
+     - The reset-switch fault reaches nothing once the monitor bench runs the extracted array.
+     - serious
+     - A one-slice schematic bench of its own (C9).
+     - the fault preamp_reset_open on slice_recovery.
+   * - W3
+     - Naming the drawn array in place of its cells breaks the block benches, and a whole-circuit offset bench
+       would silently run on the extracted array.
+     - serious
+     - The array joins the cell list with its layout; the offset bench instantiates schematic slices.
+     - the offset rows print "schematic"; the block rows still run.
+   * - W4
+     - CI grows by about half with the array bench, the extracted netlists and a second configuration.
+     - serious
+     - The two configurations run side by side, the array bench keeps to the threshold cycles, the layout
+       fault is aimed at the own rule script.
+     - README table of CPU time per bench.
+   * - W5
+     - The test-mode bench runs at no corner and cannot take the model's simulated parameters.
+     - serious
+     - A typed parameter set in tests/cases is its known answer.
+     - testmode_bench, not built yet (pending).
