@@ -13,7 +13,7 @@ MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim signoff test crossings layout layout-png clean
+.PHONY: all netlists sim signoff test crossings layout kit-rules layout-png clean
 
 all: netlists
 
@@ -51,6 +51,10 @@ $(LAYOUT_DIR)/comparator_array.gds: layout/comparator_array.tcl $(NETLIST_DIR)/s
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_array.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1
 	@grep -q '^comparator_array: ' $(LAYOUT_DIR)/magic.log || { grep -i -B2 -A2 error $(LAYOUT_DIR)/magic.log; exit 1; }
 	@test -s $@
+
+# the project's own measure of LU.b and the wide-metal spacing on the built array
+kit-rules: layout
+	$(PYTHON) scripts/kit_rules.py $(LAYOUT_DIR)/comparator_array.gds comparator_array
 
 # a small picture of the array, committed with the documents
 layout-png: doc/comparator_array_layout.png

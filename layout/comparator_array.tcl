@@ -21,35 +21,39 @@ set sizes {
     preamp  XM8  pmos 5.6  0.5  2
     preamp  XM9  nmos 1    0.13 1
     preamp  XM10 pmos 8    0.13 2
-    latch   XM0  nmos 2    0.13 2
-    latch   XM1  nmos 4    0.35 2
-    latch   XM2  nmos 4    0.35 2
-    latch   XM3  nmos 2    0.13 1
-    latch   XM4  nmos 2    0.13 1
-    latch   XM5  pmos 1    0.13 1
-    latch   XM6  pmos 1    0.13 1
-    latch   XM7  pmos 0.3  0.13 1
-    latch   XM8  pmos 0.3  0.13 1
-    latch   XM11 nmos 0.3  0.13 1
-    latch   XM12 pmos 0.6  0.18 1
-    latch   XM13 nmos 0.3  0.13 1
-    latch   XM14 pmos 0.6  0.18 1
-    latch   XM15 nmos 1    0.13 1
-    latch   XM16 nmos 1    0.13 1
-    latch   XM17 pmos 0.5  0.13 1
-    latch   XM18 pmos 0.5  0.13 1
-    latch   XM19 nmos 1    0.13 1
-    latch   XM20 pmos 0.5  0.13 1
-    latch   XM21 nmos 1    0.13 1
-    latch   XM22 nmos 1    0.13 1
-    latch   XM23 pmos 1    0.18 1
-    latch   XM24 pmos 1    0.18 1
-    latch   XM25 nmos 1    0.13 1
-    latch   XM26 nmos 1    0.13 1
-    latch   XM27 nmos 1    0.13 1
-    latch   XM28 pmos 0.5  0.13 1
-    latch   XM29 pmos 0.5  0.13 1
-    latch   XM30 pmos 0.5  0.13 1
+    latch   XM1  nmos 0.5  0.13 1
+    latch   XM2  pmos 1    0.13 1
+    latch   XM3  nmos 0.4  0.13 1
+    latch   XM4  nmos 4    0.35 4
+    latch   XM5  nmos 4    0.35 4
+    latch   XM6  pmos 0.22 0.13 1
+    latch   XM7  pmos 0.22 0.13 1
+    latch   XM8  pmos 1.5  0.13 2
+    latch   XM9  pmos 1.5  0.13 2
+    latch   XM10 pmos 1.2  0.13 1
+    latch   XM11 pmos 1.2  0.13 1
+    latch   XM12 nmos 0.4  0.35 1
+    latch   XM13 nmos 0.4  0.35 1
+    latch   XM14 nmos 0.7  0.13 1
+    latch   XM15 nmos 0.7  0.13 1
+    latch   XM16 pmos 0.3  0.13 1
+    latch   XM17 pmos 0.3  0.13 1
+    latch   XM18 nmos 0.5  0.13 1
+    latch   XM19 nmos 0.5  0.13 1
+    latch   XM20 pmos 0.3  0.13 1
+    latch   XM21 pmos 0.3  0.13 1
+    latch   XM22 nmos 0.5  0.13 1
+    latch   XM23 nmos 0.5  0.13 1
+    latch   XM24 pmos 1.5  0.13 1
+    latch   XM25 nmos 0.5  0.13 1
+    latch   XM26 pmos 1.5  0.13 1
+    latch   XM27 nmos 0.5  0.13 1
+    latch   XM28 nmos 0.5  0.13 1
+    latch   XM29 pmos 0.3  0.13 1
+    latch   XM30 nmos 0.3  0.13 1
+    latch   XM31 pmos 0.3  0.13 1
+    latch   XM32 nmos 0.3  0.13 1
+    latch   XM33 pmos 0.5  0.13 1
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -535,85 +539,148 @@ proc sampler {} {
     tag XN m2 [expr {[dict get $lines xn] + 0.5}] $level
 }
 
-# latch: input pair and tail, then an NMOS row and a PMOS row whose gates face each other across a
-# channel of gate tracks; drains meet on tracks below the NMOS row and above the PMOS row
-set latch_height 14.9
+# latch: the first stage's pair in two halves with its tail switch between them, then an NMOS row and
+# a PMOS row whose gates face each other across a channel of gate tracks. Every P-side device, track
+# and riser of the second stage and the set and reset gates is the mirror image of its N-side partner
+# about the slice centre. The pair, the crossing of OP and ON, the devices on the centre line and the
+# output latch are the exceptions
+set latch_height 15.78
+set latch_strobe 1.0
+set latch_enable 15.38
+set latch_out 22.9
+set latch_rails {0.6 5.5}
+
+proc mirror {x} {expr {2 * $::centre - $x}}
+
+# a row of devices sharing one diffusion: devices, centre, column nets left to right, gate nets
+proc latch_row {type devices x edge columns gate_nets} {
+    lassign [size latch [lindex $devices 0]] w l fingers
+    set count 0
+    foreach device $devices {
+        lassign [size latch $device] dw dl df
+        if {abs($dw / $df - $w / $fingers) > 1e-6 || $dl != $l} {error "$devices must have equal fingers to share a row"}
+        incr count $df
+    }
+    if {[llength $columns] != $count + 1 || [llength $gate_nets] != $count} {error "$devices: wrong net count"}
+    set finger [expr {$w / $fingers}]
+    if {$type eq "nmos"} {
+        return [mos nmos $finger $l $count $x [expr {$edge - $finger / 2.0}] top]
+    }
+    return [mos pmos $finger $l $count $x [expr {$edge + $finger / 2.0}] bottom]
+}
+
+# channel track of a gate: OP and ON run on the crossing track on their own side of the centre and
+# two tracks higher on the far side
+proc latch_gate_track {net x routes back out} {
+    switch $net {
+        OP {if {$x < $::centre} {return $back}}
+        ON {if {$x > $::centre} {return $back}}
+        OUT - QB {return $out}
+    }
+    return [lindex [dict get $routes $net] 2]
+}
 
 proc latch {} {
-    global pitch centre strap_avss strap_avdd lines latch_height
+    global pitch centre strap_avss strap_avdd lines latch_height latch_strobe latch_enable latch_rails latch_out
     set inp [dict get $lines p2p]
     set inn [dict get $lines p2n]
 
     # supplies
-    foreach y {0.6 5.0} {
+    foreach y $latch_rails {
         rail $y 0 $pitch
         ptap $y 0.3 [expr {$pitch - 0.3}]
         stack 1 3 $strap_avss $y
     }
-    rail 13.3 0 $pitch
-    ntap 13.3 0.35 [expr {$pitch - 0.35}]
-    stack 1 3 $strap_avdd 13.3
+    set floor [lindex $latch_rails 1]
+    set avdd [expr {$latch_enable - 0.5}]
+    rail $avdd 0 $pitch
+    ntap $avdd 0.35 [expr {$pitch - 0.35}]
+    stack 1 3 $strap_avdd $avdd
     vwire m3 $strap_avss 0 $latch_height
     vwire m3 $strap_avdd 0 $latch_height
-    rect nwell 0 10.39 $pitch 13.8
-    set strobe 14.3
-    set enable 1.0
-    hwire m4 $strobe 0 $pitch 0.3
-    hwire m4 $enable 0 $pitch 0.3
+    hwire m4 $latch_strobe 0 $pitch 0.3
+    hwire m4 $latch_enable 0 $pitch 0.3
 
-    # input pair: units of two fingers sharing a drain in the order ABBA, shorted dummies at the ends,
-    # every gate contacted on top and the sources taken down to the tail track. The strobe edge pulls
-    # DP and DN down together, so each input must couple to them alike: INP takes a track above the
-    # drain tracks and INN one as far below, every gate reaches both heights on M3, and the tail has a
-    # track beyond each of them
-    set edge 3.6
-    lassign [size latch XM1] w l n
-    if {[size latch XM2] ne [size latch XM1]} {error "the latch's input pair must be equal"}
-    set finger [expr {$w / $n / 2.0}]
-    set units [expr {2 * $n}]
-    if {$units % 4} {error "the latch's pair needs an even number of fingers to sit in ABBA order"}
-    set order [string range [string repeat ABBA $units] 0 [expr {$units - 1}]]
-    set pair [mos nmos $finger $l [expr {2 * $units + 2}] $centre [expr {$edge - $finger / 2.0}] top]
-    set y [dict get $pair y]
-    set pad [dict get $pair top]
+    # input pair: two halves on either side of the tail switch, each with units of two fingers sharing
+    # a drain in the order AB and a shorted dummy at each end. Each device has one unit beside the
+    # centre and one at an end: in the common-centroid order (AB and BA) the inner units coupled 0.34 fF
+    # more to DP and DN, and the strobe edges kicked INN 3 mV harder than INP. INN and INP rise to the
+    # same height over the inner dummies. The strobe edge pulls DP and DN down together, so each
+    # input must couple to them alike: INP takes a track above the drain tracks and INN one as far
+    # below, every gate reaches both heights on M3, and the tail has a track beyond each. DP runs over
+    # the device and DN just below it, 0.9 um apart: over the device both, they coupled 2.6 fF
+    set edge 4.1
+    lassign [size latch XM4] w l n
+    if {[size latch XM5] ne [size latch XM4]} {error "the latch's input pair must be equal"}
+    if {$n % 4} {error "the latch's pair needs a multiple of four fingers to split into mirrored halves"}
+    set finger [expr {$w / $n}]
+    set count [expr {$n + 2}]
+    set step [expr {$l + 0.38}]
+    set order [string range [string repeat AB $n] 0 [expr {$n / 2 - 1}]]
+    set left [expr {$inn - ($count / 2.0 - 0.5) * $step}]
+    set y [expr {$edge - $finger / 2.0}]
+    set pad [expr {$y + $finger / 2.0 + 0.22}]
     set offset [expr {min(0.21, $finger / 2.0 - 0.285)}]
+    set drop [expr {$y - $finger / 2.0 - 0.2}]
+    set middle [expr {($y + $offset + $drop) / 2.0}]
     set high [expr {$pad + 0.6}]
-    set low [expr {2 * $y - $high}]
+    set low [expr {2 * $middle - $high}]
     set tail [expr {$low - 0.6}]
     set shield [expr {$high + 0.6}]
-    set sources [list [sd $pair 0 $tail]]
-    set drains {A {} B {}}
+    set sources {}
+    set drains {}
     set gates {A {} B {}}
-    for {set u 0} {$u < $units} {incr u} {
-        set side [string index $order $u]
-        lappend sources [sd $pair [expr {2 * $u + 1}] $tail]
-        dict lappend drains $side [sd $pair [expr {2 * $u + 2}] [expr {$side eq "A" ? $y + $offset : $y - $offset}]]
-        foreach k [list [expr {2 * $u + 1}] [expr {2 * $u + 2}]] {
-            set xg [gate $pair $k top $pad]
-            foreach level [list $pad [expr {2 * $y - $pad}]] {
-                rect m2 [expr {$xg - 0.25}] [expr {$level - 0.15}] [expr {$xg + 0.25}] [expr {$level + 0.15}]
-                via 2 $xg $level
+    foreach half [list $left [mirror $left]] {
+        set pair [mos nmos $finger $l $count $half $y top]
+        lappend sources [sd $pair 0 $tail] [sd $pair $count $tail]
+        for {set u 0} {$u < $n / 2} {incr u} {
+            set side [string index $order $u]
+            lappend sources [sd $pair [expr {2 * $u + 1}] $tail] [sd $pair [expr {2 * $u + 3}] $tail]
+            lappend drains [sd $pair [expr {2 * $u + 2}] [expr {$side eq "A" ? $y + $offset : $drop}]]
+            foreach k [list [expr {2 * $u + 1}] [expr {2 * $u + 2}]] {
+                set xg [gate $pair $k top $pad]
+                foreach level [list $pad [expr {2 * $middle - $pad}]] {
+                    rect m2 [expr {$xg - 0.25}] [expr {$level - 0.15}] [expr {$xg + 0.25}] [expr {$level + 0.15}]
+                    via 2 $xg $level
+                }
+                vwire m3 $xg [expr {$low - 0.15}] [expr {$high + 0.15}]
+                via 2 $xg [expr {$side eq "A" ? $high : $low}]
+                dict lappend gates $side $xg
             }
-            vwire m3 $xg [expr {$low - 0.15}] [expr {$high + 0.15}]
-            via 2 $xg [expr {$side eq "A" ? $high : $low}]
-            dict lappend gates $side $xg
         }
+        dummy $pair 0 0 top
+        dummy $pair [expr {$count - 1}] $count top
     }
-    set last [expr {2 * $units + 2}]
-    lappend sources [sd $pair [expr {$last - 1}] $tail] [sd $pair $last $tail]
-    dummy $pair 0 0 top
-    dummy $pair [expr {$last - 1}] $last top
-    set outside [expr {[lindex [dict get $pair columns] 0] - 0.45}]
-    set span [concat [dict get $drains A] [dict get $drains B] $outside [expr {2 * $centre - $outside}]]
+
+    # tail switch on the centre line; STROBE rises from its bus over both input tracks alike, and its
+    # gate has a second M2 piece as far below the drain tracks as the first is above
+    lassign [size latch XM3] w l
+    set switch [mos nmos $w $l 1 $centre [expr {$edge - $w / 2.0}] top]
+    sdrail $switch 0 0.6
+    lappend sources [sd $switch 1 $tail]
+    gate $switch 0 top $pad
+    foreach level [list $pad [expr {2 * $middle - $pad}]] {
+        track $level [list [expr {$centre - 0.25}] [expr {$centre + 0.25}]]
+        via 2 $centre $level
+    }
+
+    # DP and DN rise between the halves, over the same span of tracks
+    set rise_p [expr {$centre + 2.3}]
+    set rise_n [mirror $rise_p]
+    set outside [expr {[lindex [dict get $pair columns] end] + 0.45}]
+    set risers [list [mirror $outside] $outside]
+    set span [concat $drains $rise_p $rise_n]
     track [expr {$y + $offset}] $span
-    track [expr {$y - $offset}] $span
+    track $drop $span
+    via 2 $rise_p [expr {$y + $offset}]
+    via 2 $rise_n $drop
+    track $tail [concat $sources $risers]
     set span [concat [dict get $gates A] [dict get $gates B] $inp $inn]
     foreach level [list $high $low] {track $level $span}
-    set risers [list [expr {$outside - 0.7}] [expr {2 * $centre - $outside + 0.7}]]
     track $shield [concat $span $risers]
-    vwire m3 $inp 0 $high
+    vwire m3 $inp 0 [expr {$high + 0.15}]
     via 2 $inp $high
-    vwire m3 $inn 0 $low
+    vwire m3 $inn 0 [expr {$high + 0.15}]
     via 2 $inn $low
     foreach riser $risers {
         vwire m3 $riser $tail $shield
@@ -621,167 +688,222 @@ proc latch {} {
         via 2 $riser $shield
     }
 
-    lassign [size latch XM0] w l n
-    set clock [mos nmos [expr {$w / $n}] $l $n 7.5 [expr {$edge - $w / $n / 2.0}] top]
-    for {set j 0} {$j <= $n} {incr j 2} {sdrail $clock $j 0.6}
-    lappend sources [sd $clock 1 $tail] {*}$risers
-    track $tail $sources
-    set xs {}
-    for {set k 0} {$k < $n} {incr k} {lappend xs [gate $clock $k top [dict get $clock top]]}
-    track [dict get $clock top] [concat $xs 7.5]
-    vwire m3 7.5 [dict get $clock top] $strobe
-    via 2 7.5 [dict get $clock top]
-    via 3 7.5 $strobe
+    # rows and tracks, bottom to top: AVSS rail, drain track, NMOS row (tops aligned), its gate pads,
+    # the channel, the PMOS gate pads, PMOS row (bottoms aligned), drain tracks, AVDD rail. Gate nets
+    # of one row only (DP, DN, STB, SB, RB and the output latch's) run on M2 at their row's pad height,
+    # which keeps the channel that every OP and ON riser and gate line crosses short
+    set below 6.05
+    set top 7.2
+    set pad_n [expr {$top + 0.22}]
 
-    # tracks: below the NMOS row, in the channel, above the PMOS row
-    set below {T1 5.55 T2 6.0}
-    set channel {C1 8.95 C2 9.36 C3 9.77 C4 10.18}
-    set above 12.2
-    # net: riser, track below, channel track. XA and XB take adjacent channel tracks, each with a
-    # STROBE track on its far side over the same length, so that the strobe edge kicks both alike;
-    # RB reaches its gates over M4 and a second riser, because its track would cross the strobe's
-    set routes {
-        RB     {6.2  T1 C1 23.4}
-        NB     {8.0  T1 C1}
-        XB     {11.3 T1 C2}
-        DN     {9.2  T2 {}}
-        DP     {17.4 T2 {}}
-        XA     {15.3 T1 C3}
-        NA     {18.5 T1 C1}
-        SB     {20.6 T1 C1}
-        OUT    {22.8 T1 C2}
-        QB     {25.6 T1 C3}
-        EN     {24.0 {} C4}
-        STROBE {13.3 {} C4}
-    }
-    set link 7.2
+    # channel: STROBE, EN, OP and ON on their own side, an empty track, OP and ON on the far side.
+    # EN keeps STROBE two tracks from OP and ON, where their crossing matters little, and the empty
+    # track halves the coupling between OP and ON, which swing apart as the latch regenerates (the
+    # wiring on OP and ON is worth about 0.2 ns of the latch's delay at ss_cold). XM14 and XM6 share a
+    # gate column, so STROBE keeps 0.53 um from the NMOS pads: Magic merges via cuts 0.22 um apart
+    # into one contact when it reads the GDS back, and that shorted DP to STROBE
+    set channel {}
+    for {set k 0} {$k < 5} {incr k} {lappend channel [expr {$pad_n + 0.53 + 0.41 * $k}]}
+    lassign $channel c_strobe c_enable c_cross - c_back
+    set pad_p [expr {$c_back + 0.82}]
+    set bottom [expr {$pad_p + 0.22}]
+    set above {}
+    # OUT and QB cross the slice at the top, QB on Metal4 a track higher than OUT, because they swing
+    # apart as the output latch flips: side by side on Metal2 they coupled 5 fF
+    foreach k {0 1 2 4} {lappend above [expr {$bottom + 1.96 + 0.41 * $k}]}
+    rect nwell 0 [expr {$bottom - 0.31}] $pitch [expr {$avdd + 0.5}]
 
-    # NMOS row, tops aligned, and PMOS row, bottoms aligned: devices, centre, columns, gates
-    set top 8.4
-    set bottom 10.7
-    set nmos_row {
-        XM19           7.0  {RB AVSS}         {NB}
-        XM13           9.0  {NB AVSS}         {XB}
-        XM4            12.3 {DN XB}           {XA}
-        XM3            14.3 {XA DP}           {XB}
-        XM11           17.6 {AVSS NA}         {XA}
-        {XM15 XM16}    19.6 {SB S1 AVSS}      {NA EN}
-        {XM21 XM22}    21.8 {OUT Q1 AVSS}     {SB QB}
-        {XM25 XM26 XM27} 24.2 {QB R1 R2 AVSS} {RB OUT EN}
-    }
-    set pmos_row {
-        XM20           7.0  {RB AVDD}         {NB}
-        XM14           9.0  {NB AVDD}         {XB}
-        XM8            10.8 {AVDD XB}         {STROBE}
-        XM6            12.3 {AVDD XB}         {XA}
-        XM5            14.3 {XA AVDD}         {XB}
-        XM7            15.8 {XA AVDD}         {STROBE}
-        XM12           17.6 {AVDD NA}         {XA}
-        {XM17 XM18}    19.6 {AVDD SB AVDD}    {NA EN}
-        {XM23 XM24}    21.8 {AVDD OUT AVDD}   {SB QB}
-        {XM28 XM29 XM30} 24.2 {AVDD QB AVDD QB} {RB OUT EN}
-    }
+    # P side first, then its mirror; XM28 has no partner, so XM25 stands one finger nearer the centre
+    # than the mirror of XM27, and XM33 has none either
+    set nmos_row [list \
+        XM1                 $centre       {STB AVSS}             {STROBE} \
+        XM14                14.8          {AVSS OP}              {DP} \
+        XM12                16.0          {OP AVSS}              {ON} \
+        {XM18 XM19 XM28 XM27} 20.11       {SB S1 AVSS Q1 QB}     {OP EN EN OP} \
+        XM32                22.6          {QB AVSS}              {OUT} \
+        XM15                [mirror 14.8] {ON AVSS}              {DN} \
+        XM13                [mirror 16.0] {AVSS ON}              {OP} \
+        {XM25 XM23 XM22}    [mirror 19.855] {OUT AVSS R1 RB}     {ON EN ON} \
+        XM30                [mirror 22.6] {AVSS OUT}             {QB}]
+    set pmos_row [list \
+        XM2                 $centre       {AVDD STB}             {STROBE} \
+        XM6                 14.8          {AVDD DP}              {STROBE} \
+        XM10                16.0          {OP XP}                {ON} \
+        XM8                 17.6          {AVDD XP AVDD}         {STB STB} \
+        {XM16 XM17}         19.6          {AVDD SB AVDD}         {OP EN} \
+        XM24                21.2          {OUT AVDD}             {SB} \
+        XM31                22.6          {QB AVDD}              {OUT} \
+        XM33                24.0          {QB AVDD}              {EN} \
+        XM7                 [mirror 14.8] {DN AVDD}              {STROBE} \
+        XM11                [mirror 16.0] {XN ON}                {OP} \
+        XM9                 [mirror 17.6] {AVDD XN AVDD}         {STB STB} \
+        {XM21 XM20}         [mirror 19.6] {AVDD RB AVDD}         {EN ON} \
+        XM26                [mirror 21.2] {AVDD QB}              {RB} \
+        XM29                [mirror 22.6] {AVDD OUT}             {QB}]
+
+    # net: riser, drain track below the NMOS row, gate track, drain track above the PMOS row
+    lassign $above over_1 over_2 over_3 over_4
+    set routes [dict create \
+        STB    [list {14.5 12.1}   $below $pad_p    $over_1] \
+        OP     [list 16.4          $below $c_cross  $over_1] \
+        ON     [list [mirror 16.4] $below $c_cross  $over_1] \
+        DP     [list $rise_p       {}     $pad_n    $over_2] \
+        DN     [list $rise_n       {}     $pad_n    $over_2] \
+        XP     [list {}            {}     {}        $over_2] \
+        XN     [list {}            {}     {}        $over_2] \
+        SB     [list 18.6          $below $pad_p    $over_1] \
+        RB     [list [mirror 18.6] $below $pad_p    $over_1] \
+        STROBE [list $centre       {}     $c_strobe {}] \
+        EN     [list {}            {}     $c_enable {}] \
+        OUT    [list [mirror 21.8] $below {}        $over_3] \
+        QB     [list 21.8          $below {}        $over_4]]
     set points [dict create]
     set nmos_gates [dict create]
     foreach {devices x columns gate_nets} $nmos_row {
-        lassign [size latch [lindex $devices 0]] w l
-        foreach device $devices {
-            if {[size latch $device] ne [size latch [lindex $devices 0]]} {error "$devices must be equal to share a row"}
-        }
-        set row [mos nmos $w $l [llength $devices] $x [expr {$top - $w / 2.0}] top]
+        set row [latch_row nmos $devices $x $top $columns $gate_nets]
         foreach net $columns j [lsearch -all $columns *] {
             if {$net eq "AVSS"} {
-                sdrail $row $j 5.0
+                sdrail $row $j $floor
             } elseif {[dict exists $routes $net]} {
-                set level [dict get $below [lindex [dict get $routes $net] 1]]
-                dict lappend points $net,$level [sd $row $j $level]
+                dict lappend points $net,$below [sd $row $j $below]
             }
         }
-        foreach net $gate_nets xg [dict get $row gates] {
-            dict set nmos_gates [format %.3f $xg] [list $net [dict get $row top]]
+        foreach net $gate_nets xg [dict get $row gates] k [lsearch -all $gate_nets *] {
+            dict set nmos_gates [format %.3f $xg] [list $net $row $k]
         }
     }
     foreach {devices x columns gate_nets} $pmos_row {
-        lassign [size latch [lindex $devices 0]] w l
-        foreach device $devices {
-            if {[size latch $device] ne [size latch [lindex $devices 0]]} {error "$devices must be equal to share a row"}
-        }
-        set row [mos pmos $w $l [llength $devices] $x [expr {$bottom + $w / 2.0}] bottom]
+        set row [latch_row pmos $devices $x $bottom $columns $gate_nets]
         foreach net $columns j [lsearch -all $columns *] {
             if {$net eq "AVDD"} {
-                sdrail $row $j 13.3
+                sdrail $row $j $avdd
             } else {
-                dict lappend points $net,$above [sd $row $j $above]
+                set level [lindex [dict get $routes $net] 3]
+                if {$net eq "QB"} {
+                    set x [lindex [dict get $row columns] $j]
+                    vwire m1 $x [dict get $row y] [expr {$level + 0.15}] 0.26
+                    stack 1 4 $x $level
+                    dict lappend points $net,$level $x
+                } else {
+                    dict lappend points $net,$level [sd $row $j $level]
+                }
             }
         }
-        foreach net $gate_nets k [lsearch -all $gate_nets *] {
-            set xg [lindex [dict get $row gates] $k]
-            set level [dict get $channel [lindex [dict get $routes $net] 2]]
+        foreach net $gate_nets xg [dict get $row gates] k [lsearch -all $gate_nets *] {
+            set level [latch_gate_track $net $xg $routes $c_back $pad_n]
             # a gate shared with the NMOS row below is one M1 line across the channel
-            set partner ""
-            dict for {xn found} $nmos_gates {
-                if {abs($xn - $xg) < 0.05 && [lindex $found 0] eq $net} {set partner $xn}
-            }
-            if {$partner ne ""} {
-                lassign [dict get $nmos_gates $partner] - from
-                vwire m1 $partner [expr {$from - 0.08}] [expr {[dict get $row bottom] + 0.08}] 0.26
-                via 1 $partner $level h h
-                dict lappend points $net,$level $partner
-                dict unset nmos_gates $partner
+            set key [format %.3f $xg]
+            if {[dict exists $nmos_gates $key] && [lindex [dict get $nmos_gates $key] 0] eq $net} {
+                set from [dict get [lindex [dict get $nmos_gates $key] 1] top]
+                vwire m1 $xg [expr {$from - 0.08}] [expr {[dict get $row bottom] + 0.08}] 0.26
+                via 1 $xg $level h h
+                dict unset nmos_gates $key
             } else {
-                dict lappend points $net,$level [gate $row $k bottom $level]
+                gate $row $k bottom $level
+            }
+            dict lappend points $net,$level $xg
+        }
+    }
+    dict for {key found} $nmos_gates {
+        lassign $found net row k
+        set level [latch_gate_track $net $key $routes $c_back $pad_n]
+        dict lappend points $net,$level [gate $row $k top $level]
+    }
+    dict for {net route} $routes {
+        foreach x [lindex $route 0] {
+            foreach level [lrange $route 1 end] {
+                if {$level ne ""} {dict lappend points $net,$level $x}
             }
         }
     }
-    if {[dict size $nmos_gates]} {error "latch gates left unconnected: $nmos_gates"}
 
-    # risers joining each net's tracks
-    dict lappend points DN,6.0 9.2
-    dict lappend points DP,6.0 17.4
+    # the two sides of every pair of nets span mirror lengths
+    set partners {OP ON ON OP DP DN DN DP XP XN XN XP SB RB RB SB}
+    set spans [dict create]
+    dict for {key xs} $points {
+        lassign [split $key ,] net level
+        if {[dict exists $partners $net] && [dict exists $points [dict get $partners $net],$level]} {
+            foreach x [dict get $points [dict get $partners $net],$level] {lappend xs [mirror $x]}
+        }
+        dict set spans $key $xs
+    }
+
+    # OP and ON cross at the centre: OP steps between its two tracks on M2, ON passes over it on M3
+    set jog [expr {$centre - 0.6}]
+    set land [expr {$centre + 0.6}]
+    dict lappend spans OP,$c_cross $centre
+    dict lappend spans OP,$c_back $centre
+    vwire m2 $centre $c_cross $c_back
+    dict lappend spans ON,$c_cross $jog
+    dict lappend spans ON,$c_back $land
+    via 2 $jog $c_cross
+    vwire m3 $jog $c_cross [expr {$c_back + 0.1}]
+    hwire m3 $c_back [expr {$jog - 0.1}] $land
+    via 2 $land $c_back
+
+    # second risers of OUT and QB, to the output latch's gates, and the enable risers at both ends
+    set out_riser $latch_out
+    set qb_riser [mirror $out_riser]
+    set enable_riser 24.6
+    dict lappend spans OUT,$pad_n $out_riser
+    dict lappend spans OUT,$over_3 $out_riser
+    dict lappend spans QB,$pad_n $qb_riser
+    dict lappend spans QB,$over_4 $qb_riser
+    dict lappend spans EN,$c_enable $enable_riser [mirror $enable_riser]
+
+    # tracks; EN has one on each side
+    dict for {key xs} $spans {
+        lassign [split $key ,] net level
+        if {$net eq "EN"} {
+            track $level [lmap x $xs {if {$x < $centre} continue; set x}]
+            track $level [lmap x $xs {if {$x > $centre} continue; set x}]
+        } elseif {$net eq "QB" && $level == $over_4} {
+            track $level $xs m4
+        } else {
+            track $level $xs
+        }
+    }
+
+    # risers
     dict for {net route} $routes {
-        set x [lindex $route 0]
-        set ys {}
-        dict for {key xs} $points {
-            lassign [split $key ,] name level
-            if {$name ne $net} continue
-            if {[llength $route] > 3 && $level == [dict get $channel [lindex $route 2]]} {
-                set far [lindex $route 3]
-                track $level [concat $xs $far]
-                via 2 $far $level
-                vwire m3 $far $link $level
-                via 3 $far $link
-                hwire m4 $link $x $far 0.3
-                via 3 $x $link
-                continue
+        set levels [lassign $route xs]
+        foreach x $xs {
+            set ys {}
+            foreach level $levels {
+                if {$level eq ""} continue
+                if {$net eq "QB" && $level == [lindex $levels end]} {
+                    via 3 $x $level
+                } else {
+                    via 2 $x $level
+                }
+                lappend ys $level
             }
-            track $level [concat $xs $x]
-            via 2 $x $level
-            lappend ys $level
-            if {$net eq "STROBE"} {
-                set low [dict get $channel C1]
-                track $low [concat $xs $x]
-                via 2 $x $low
-                lappend ys $low
+            switch $net {
+                DP - DN {lappend ys [expr {$drop - 0.15}]}
+                STROBE {lappend ys $latch_strobe; via 3 $x $latch_strobe}
             }
+            vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         }
-        switch $net {
-            DN {lappend ys [expr {$y - $offset}]; via 2 $x [expr {$y - $offset}]}
-            DP {lappend ys [expr {$y + $offset}]; via 2 $x [expr {$y + $offset}]}
-            OUT {lappend ys $latch_height}
-            EN {lappend ys $enable; via 3 $x $enable}
-            STROBE {lappend ys $strobe; via 3 $x $strobe}
-        }
-        vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    }
+    foreach {x to track} [list $out_riser $latch_height $over_3 $qb_riser $over_4 $over_4] {
+        via 2 $x $pad_n
+        if {$track == $over_4} {via 3 $x $track} else {via 2 $x $track}
+        vwire m3 $x $pad_n $to
+    }
+    foreach x [list $enable_riser [mirror $enable_riser]] {
+        via 2 $x $c_enable
+        vwire m3 $x $c_enable $latch_enable
+        via 3 $x $latch_enable
     }
 
     # labels for checking the cell alone
     tag AVSS m1 1.0 0.6
-    tag AVDD m1 1.0 13.3
+    tag AVDD m1 1.0 $avdd
     tag INP m3 $inp 0.2
     tag INN m3 $inn 0.2
-    tag STROBE m4 1.0 $strobe
-    tag EN m4 1.0 $enable
-    tag OUT m3 22.8 [expr {$latch_height - 0.2}]
+    tag STROBE m4 1.0 $latch_strobe
+    tag EN m4 1.0 $latch_enable
+    tag OUT m3 $out_riser [expr {$latch_height - 0.2}]
 }
 
 # slice without the latch: sampler, first preamp upside down, second preamp, the lines between them
@@ -846,13 +968,14 @@ proc slice {} {
 # the array: seven slices abutted, grounded minimum-width poly lines beside the end slices, ports
 proc comparator_array {height} {
     global pitch centre strap_avss strap_avdd buses sampler_height preamp_height latch_height contacts capacitor_y
+    global latch_strobe latch_enable latch_rails latch_out
     for {set k 0} {$k < 7} {incr k} {
         getcell slice child 0 0 parent [expr {$k * $pitch}] 0
     }
     set width [expr {7 * $pitch}]
     set first [expr {$sampler_height + $preamp_height}]
     set base [expr {$first + $preamp_height}]
-    set grounds [list 0.5 25.3 [expr {$first - 0.5}] [expr {$first + 0.5}] [expr {$base + 0.6}] [expr {$base + 5.0}]]
+    set grounds [list 0.5 25.3 [expr {$first - 0.5}] [expr {$first + 0.5}] {*}[lmap y $latch_rails {expr {$base + $y}}]]
     foreach x [list -0.6 [expr {$width + 0.6}]] edge [list 0 $width] side {-1 1} {
         vwire poly $x 0.2 [expr {$height - 0.2}] 0.13
 
@@ -878,13 +1001,13 @@ proc comparator_array {height} {
     tag PDB m4 0.8 $first
     tag RST m4 0.8 [expr {$first + 1.8}]
     tag RSTB m4 0.8 [expr {$first - [dict get $contacts rstb]}]
-    tag STROBE m4 0.8 [expr {$base + 14.3}]
-    tag EN m4 0.8 [expr {$base + 1.0}]
+    tag STROBE m4 0.8 [expr {$base + $latch_strobe}]
+    tag EN m4 0.8 [expr {$base + $latch_enable}]
     tag AVSS m3 $strap_avss [expr {$height / 2.0}]
     tag AVDD m3 $strap_avdd [expr {$height / 2.0}]
     for {set k 0} {$k < 7} {incr k} {
         tag TAP[expr {$k + 1}] m3 [expr {$k * $pitch + $centre}] 0.2
-        tag CODE[expr {$k + 1}] m3 [expr {$k * $pitch + 22.8}] [expr {$height - 0.2}]
+        tag CODE[expr {$k + 1}] m3 [expr {$k * $pitch + $latch_out}] [expr {$height - 0.2}]
     }
 }
 
