@@ -26,11 +26,11 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 # whole circuit at tt, then its code cycle by cycle
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) monitor --corner tt
 	SIGNOFF_VREF=1.2 tclsh benches/monitor_check.tcl $(MONITOR_RUN)/monitor.txt
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 test: netlists

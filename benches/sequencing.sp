@@ -23,8 +23,8 @@ xdut avdd avss vrail vref clk en code1 code2 code3 code4 code5 code6 code7 droop
 
 .tran 50p 600n 0 100p
 .save i(vavdd) i(vvref) i(vsrail) v(avdd) v(vref) v(rail) v(xdut.vwell)
-.save v(xdut.tap1) v(xdut.tap7) v(xdut.xarray.xslice1.xp) v(xdut.xarray.xslice1.xn)
-.save v(xdut.xarray.xslice1.xsampler.topp) v(xdut.xarray.xslice7.xsampler.topp)
+.save v(xdut.tap1) v(xdut.tap7) v(xdut.xarray.xslice1_xp) v(xdut.xarray.xslice1_xn)
+.save v(xdut.xarray.xslice1_xsampler_topp) v(xdut.xarray.xslice7_xsampler_topp)
 
 * current into each pin over the 50 ns before the next supply moves, so that no ramp charges the
 * decoupling in the window, uA
@@ -46,8 +46,8 @@ xdut avdd avss vrail vref clk en code1 code2 code3 code4 code5 code6 code7 droop
 .meas tran fb_vref max par('v(vref) - v(xdut.vwell)') from=1n to=600n
 .meas tran fb_rail max par('v(rail) - v(xdut.vwell)') from=1n to=600n
 .meas tran fb_tap max par('max(v(xdut.tap1), v(xdut.tap7)) - v(xdut.vwell)') from=1n to=600n
-.meas tran fb_top max par('max(v(xdut.xarray.xslice1.xsampler.topp), v(xdut.xarray.xslice7.xsampler.topp))
+.meas tran fb_top max par('max(v(xdut.xarray.xslice1_xsampler_topp), v(xdut.xarray.xslice7_xsampler_topp))
 + - v(xdut.vwell)') from=1n to=600n
-.meas tran fb_bottom max par('-min(v(xdut.xarray.xslice1.xp), v(xdut.xarray.xslice1.xn))') from=1n to=600n
+.meas tran fb_bottom max par('-min(v(xdut.xarray.xslice1_xp), v(xdut.xarray.xslice1_xn))') from=1n to=600n
 .meas tran forward_bias_v param='max(max(max(fb_avdd, fb_vref), max(fb_rail, fb_tap)), max(fb_top, fb_bottom))'
 .end
