@@ -377,4 +377,5 @@ Power at 200 MS/s
 The longer compare phase keeps the preamplifiers on for about 87 % of the cycle instead of 58 %, and the clock
 generator with its VWELL-domain bottom-plate and equaliser drivers takes 0.51 mW in the circuit. Power per block at
 tt is 0.29 mW ladder, 0.10 mW bias, 0.51 mW clock generator and 0.85 mW array, 1.76 mW in all (standby bench,
-schematic, before the latch and bias of this work), against 1.42 mW for the first circuit.
+schematic, before the latch and bias of this work), against 1.42 mW for the first circuit. The whole circuit with
+the extracted array takes 1.91 mW at tt (`.ci/run` of 2026-12-24), so the power row is open.

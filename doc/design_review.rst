@@ -171,7 +171,8 @@ clock source edge at 0 ns. Each repair below lists the bench or run that covers 
    * - C5
      - Bias start-up took 65 ns at ss_cold against 25 ns.
      - serious
-     - See the design notes, Bias generator.
+     - Shorter mirrors and a half-width kick device settle the beta multiplier in 20 ns at ss_cold. The whole
+       bias still takes 34.3 ns there, which stays on the pending list.
      - bias bench (bias_startup row).
    * - C6
      - With AVDD absent the well selector held VWELL at 0.88 to 0.98 V when VRAIL and VREF were within a

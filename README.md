@@ -6,49 +6,101 @@ It runs from its own 1.2 V analog supply, senses a rail from 0.95 V to 1.30 V, s
 standby current of microamperes, and gives each comparator's offset to a production tester in a test mode.
 
 Each comparator samples its ladder tap on two cap_cmim capacitors, then compares the rail with the tap through
-two identical preamplifiers and a precharged latch. The preamplifiers are powered down by a series switch on a
+two identical preamplifiers and a double-tail latch. The preamplifiers are powered down by a series switch on a
 static tail bias while the tap is sampled, and a reset switch across their outputs clears the previous decision.
+The reset is held into the compare phase until after the clock's falling edge, so the preamplifiers integrate
+neither the switching of the sampling capacitors nor a rail that is still settling as the compare switches close.
 
 ```
    VREF 1.2 V         VRAIL 0.95..1.30 V                CLK   EN
       |                     |                            |     |
  +----+----+  TAP1..7  +----+---------------------+  +---+-----+------------+
  | ladder  |---------->| sampler: tap on C_P, C_N |<-| clkgen: clock gate,  |
- | 48 rppd |           | compare: C_P on the rail |  | non-overlap phases,  |
+ | 48 rppd |           | compare: C_P on the rail |  | RC phase delays,     |
  | units   |           +------------+-------------+  | level shift to VWELL,|
  +---------+                  XP, XN|                | well selector        |
  +---------+  VBN, VCM   +-----------+------------+  +----------+-----------+
  | bias    |------------>| preamp 1 -> preamp 2   |<--PDB, RST--+
  | beta    |             +-----------+------------+             |
- | mult.   |                         +---> latch, SR latch <----STROBE
+ | mult.   |                         +---> double-tail latch <--STROBE
  +---------+                                  |
-                                        CODE1..CODE7   (seven slices: comparator_array)
+                                        CODE1..CODE7   (seven slices: comparator_array, drawn)
 ```
+
+## Cycle
+
+Every phase is drawn from the rising clock edge. Times are from the CLK pin through half its swing to where each
+switch really turns on or off, from the clkgen bench on the schematic at tt, ss_cold and ff_hot in brackets (`signoff sim signoff/droop_monitor.toml
+clkgen`, 2026-12-24).
+
+| event | time (ns) |
+|---|---|
+| STROBE rises, latch decides the previous compare phase | 0.09 (0.14, 0.06) |
+| compare switches off | 0.56 (0.90, 0.40) |
+| preamplifiers off and reset; equaliser, VCM and sample switches on | 0.64 to 0.71 (1.01 to 1.15, 0.47 to 0.51) |
+| VCM switches off | 1.03 (1.24, 0.96) |
+| preamplifiers awake | 1.15 (1.22, 1.04) |
+| equaliser off: the sampling instant | 1.57 (1.79, 1.54) |
+| sample switches off, STROBE falls | 1.70 (2.00, 1.62) |
+| compare switches on, C_P takes the rail and C_N keeps the tap | 1.90 (2.33, 1.76) |
+| preamplifier reset released, after the clock's falling edge | 3.14 (3.51, 2.95) |
+| next STROBE | 5.09 (5.14, 5.06) |
+| CODE valid | at most 0.8 after CLK rises |
 
 ## Results
 
-Every figure below comes from the schematic (the comparator array is not drawn yet), from the run
-`signoff run signoff/droop_monitor.toml` made by `.ci/run` on a fresh clone of main on 2026-12-24 at the three corners of the specification (tt; ss_cold:
-ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). Rows not met are on the pending list with their reasons.
+Figures come from `.ci/run` on a fresh clone of main on 2026-12-24 (`signoff run` on both configurations), at the
+three corners of the specification (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). The view is
+named in each row: the whole circuit runs with the extracted comparator array, and the offset rows stay on the
+schematic slices as the specification sets them. Rows not met are on the pending list with their reasons.
 
-| row | limit | figure | status |
-|---|---|---|---|
-| function_typical | 0 wrong codes | 0 at tt | met |
-| codes | 0 wrong codes at every corner, extracted array | 0 at tt, 2 at ff_hot, 30 of 53 cycles at ss_cold | pending |
-| overdrive_recovery | 0 wrong decisions | 0 of 7 at tt, 1 at ff_hot, 7 at ss_cold | pending |
-| wake_up | 40 ns | 9.8 ns at tt; 135 ns at ff_hot and 270 ns at ss_cold, where later codes are wrong | pending |
-| offset_3sigma_1 to 7 | 12 mV | 11.3 to 16.7 mV (mean and 3 sigma of 20 samples, tt) | comparators 4 and 7 met, 1 to 3, 5 and 6 pending |
-| systematic_offset | 1.5 mV | 4.0 mV at tt | pending |
-| power | 1.5 mW | 1.42 mW at tt | met |
-| standby | 2 uA at ff_hot | 1.29 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | met |
-| preamp_stability | 0.5 mV | 0.12 mV, worst corner ss_cold | met |
-| bias_startup | 25 ns | 23.8 ns tt, 65.3 ns ss_cold, 19.3 ns ff_hot | pending |
-| noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | met |
-| model_thresholds, testmode, flow rows | | not built | pending |
+| row | limit | figure | view | status |
+|---|---|---|---|---|
+| function_typical | 0 wrong codes | 0 at tt | extracted array | met |
+| codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 8 at ss_cold, codes right but later than 0.8 ns | extracted array | pending |
+| overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 4 of 7 at ss_cold, late codes | extracted array | pending |
+| wake_up | 40 ns | 4.7 ns at tt and ff_hot; 265 ns at ss_cold, where later codes are late | extracted array | pending |
+| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.4 to -4.4 mV, mean + 3 sigma from 7.4 to 11.1 mV (20 samples at tt) | schematic | met |
+| systematic_offset | 1.5 mV | 0.81 mV (comparators from -0.19 to +0.81 mV) at tt | extracted array | met |
+| power | 1.5 mW | 1.91 mW at tt | extracted array | pending |
+| standby | 2 uA at ff_hot | 1.73 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
+| preamp_stability | 0.5 mV | 0.15 mV, worst corner ss_cold | schematic | met |
+| bias_startup | 25 ns | 23.6 ns tt, 34.3 ns ss_cold, 19.0 ns ff_hot | schematic | pending |
+| noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | schematic | met |
+| array codes (comparator_array) | 0 wrong codes, every corner | 0 at tt and ff_hot, 2 at ss_cold | extracted array | pending |
+| model_thresholds, testmode, flow rows | | not built | | pending |
 
-Other figures at tt from the same run: the preamplifier chain reaches a gain of 3.6 from the rail to the preamp 2
-output at the strobe (4.5 at ff_hot, 6.8 at ss_cold); alpha, the share of the rail step that reaches the preamplifier input, is
-0.58 (noise bench); each preamplifier has 6.6 of small-signal gain with its next stage as load.
+The comparator array is DRC-clean in the kit's KLayout deck, matches its schematic in netgen (427 devices, 29
+ports), and shows no violation of LU.b or the wide-metal spacing in the own measure. Its area is 15781 um2. At
+ss_cold the drawn latch is the slowest part: it takes 748 ps from STROBE to OUT, against 393 ps on the schematic (scratch deck, +-25 mV inputs),
+so CODE arrives 0.77 to 0.92 ns after CLK instead of within 0.8 ns. The same slices on the schematic array gave 0
+wrong codes at tt and ss_cold (monitor bench on the schematic array, a scratch run made before the bias of this
+work).
+
+Other figures from the same run. The preamplifier chain reaches a gain of 7.9 from the rail to the preamp 2 output
+at the strobe at tt (7.0 at ss_cold, 8.7 at ff_hot), and alpha, the share of the rail step that reaches the
+preamplifier input, is 0.58 at tt (noise bench). The latch gives CODE 0.51 ns after CLK at tt, 0.77 ns at ss_cold
+and 0.40 ns at ff_hot for +-2 mV inputs on the schematic, at 18.4 uW. The one-slice recovery bench decides 5 mV
+correctly after 150 mV and 200 mV of the opposite sign at every corner, and the planted fault with the preamp reset
+open is caught there. Power per block at ff_hot is 0.32 mW ladder, 0.19 mW bias, 0.73 mW clock generator and
+1.73 mW array (standby bench). With each supply absent in turn the largest junction forward bias is 0.25 V and the
+largest pin current 1.8 uA (sequencing bench, run on its own at ss_cold and ff_hot after its probes were renamed
+for the extracted array).
+
+## Crossings
+
+`make crossings` runs the block benches once at the crossings of the specification's ranges, on the schematic
+(run on 2026-12-24 on the working tree). Failures there are on the pending list.
+
+| crossing | devices, supply, temperature, passives | what the benches showed |
+|---|---|---|
+| ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.52 ns clock to code; recovery 0 errors; bias start-up 31.3 ns, over 25 ns |
+| ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.51 ns; recovery 0 errors; bias 16.6 ns |
+| ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.41 ns; recovery 0 errors; bias 18.5 ns |
+| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.75 ns; recovery 0 errors; bias 40.4 ns, over 25 ns |
+
+The preamplifier's hysteresis stays between 0.10 and 0.14 mV and the ladder's tap error under 0.32 mV at every
+crossing.
 
 ## Pins
 
@@ -57,7 +109,7 @@ output at the strobe (4.5 at ff_hot, 6.8 at ss_cold); alpha, the share of the ra
 | AVDD, AVSS | supply | analog supply, 1.08 V to 1.32 V |
 | VRAIL | input | sensed core rail, 0.95 V to 1.30 V |
 | VREF | input | 1.2 V reference for the 4.8 kOhm ladder; the thresholds are (40 + k) / 48 of the pin voltage, so VREF must come from a source below 2 ohm (each ohm moves them 0.2 mV low) |
-| CLK | input | 200 MHz clock; high is the sample phase |
+| CLK | input | 200 MHz clock, high for 2.5 ns; high is the sample phase, and the falling edge ends the preamplifier reset |
 | EN | input | high to run; low is sleep, and must be low while the core rail is absent |
 | CODE1..CODE7 | output | CODEk is high when VRAIL exceeds 1.025 V + (k - 1) x 25 mV; all low in sleep |
 
@@ -66,49 +118,72 @@ output at the strobe (4.5 at ff_hot, 6.8 at ss_cold); alpha, the share of the ra
 | folder | content |
 |---|---|
 | xschem/ | leaf cells (sampler, preamp, latch, ladder, bias, clkgen, level_shifter, well_selector) |
-| spice/ | the slice, the seven-slice comparator_array and the top droop_monitor |
-| benches/ | ngspice decks, one per bench of the sign-off configuration, and the code checker |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | design notes, device facts and the design review |
+| spice/ | the slice, the seven-slice comparator_array and the top droop_monitor; slice_loaded adds estimated local wires for the benches that stay on the schematic |
+| layout/ | the Magic script that draws the comparator array, and the script that renders its picture |
+| benches/ | ngspice decks, one per bench of the sign-off configurations, the code checker, and the crossings configuration |
+| scripts/ | the own measure of two of the kit's layout rules, and the device-facts runner |
+| signoff/ | the two sign-off configurations, the specification's limits and the pending list |
+| doc/ | design notes, device facts, the design review and the layout picture |
 | tests/ | tests of the project's own scripts, and planted faults |
 
-The schematics of the latch, ladder, bias and clkgen cells (with level_shifter and well_selector) were first
-written out from device lists by short scripts, which were not kept. They are maintained as schematics since.
+The schematics of the latch, ladder, bias and clkgen cells (with level_shifter and well_selector) were written out
+from device lists by short scripts, which were not kept. They are maintained as schematics since.
+
+## Comparator array
+
+![comparator array](doc/comparator_array_layout.png)
+
+The seven slices are drawn by `layout/comparator_array.tcl` in Magic from kit devices and abut at a 26.6 um pitch,
+191.8 um by 81.9 um in all, with a grounded minimum-width poly line along each end of the array. Each preamplifier
+pair and the latch input pair are common-centroid with dummies, and C_P and C_N sit side by side with the same
+surroundings. The script checks its device table against the schematic netlists and stops on any difference.
+`signoff/comparator_array.toml` judges DRC (the kit's KLayout deck), LVS (netgen) and the codes of the extracted
+array. `scripts/kit_rules.py` measures LU.b (every part of an N+ area outside a well within 20 um of a substrate
+tie) and the spacing beside wide metal lines on the built array (`make kit-rules`). Its tests type out small
+layouts and run in `make test`.
 
 ## Tools
 
-The project needs xschem, ngspice with the kit's OSDI models, Tcl 8.6 and GNU make, the IHP SG13G2 kit under
-`PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command of this machine. `signoff run` judges every
-row of the specification at the typical, slow-cold and fast-hot corners. Only a last line of `SIGNOFF PASS` is
-signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list in
-`signoff/pending`, which CI prints.
+The project needs xschem, ngspice with the kit's OSDI models, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`), Tcl 8.6 and GNU make, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`,
+the sign-off command of this machine. `signoff run` judges every row of the specification at the typical,
+slow-cold and fast-hot corners. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN`
+means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
 
 On a fresh machine:
 
 ```
-make sim     # whole circuit at tt: prints the rail level and the code of every cycle
-make test    # netlists and the tests of the project's own scripts
+make sim         # whole circuit at tt with the extracted array: the rail level and the code of every cycle
+make test        # netlists and the tests of the project's own scripts
+make layout      # the comparator array's GDS in build/layout
+make kit-rules   # the own measure of LU.b and the wide-metal spacing on it
+make crossings   # each block's shortest bench at the crossings of the specification's ranges
 ```
 
-`.ci/run` installs what is missing, builds the netlists, runs `signoff run` on every configuration in
-`signoff/`, prints the pending list and runs `make test`.
+`.ci/run` installs what is missing, builds the netlists and the layout, measures the kit rules, runs `signoff run`
+on both configurations side by side, prints the pending list and runs `make test`.
 
 ## Simulation time
 
-Elapsed seconds of each single-threaded ngspice run in the first sign-off run of 2026-12-24 on the working tree
-(8 cores, about 25 minutes for the whole run, the planted fault included); the runs of `.ci/run` on fresh clones
-took the same within 7 %.
+Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-24 on a fresh clone, with the two
+configurations side by side on 8 cores. The whole of `.ci/run` took 41 minutes, over the 30 minutes aimed at: the
+whole-circuit benches with the extracted array run about four times longer than on the schematic.
 
 | bench | runs | seconds per run | what it simulates |
 |---|---|---|---|
-| monitor | tt, ss_cold, ff_hot | 250 | whole circuit, 291 ns |
-| offset | 20 mismatch samples at tt | 250 | whole circuit, 290 ns |
-| systematic | tt | 380 | whole circuit, 460 ns |
-| standby | ff_hot | 255 | whole circuit and an instrumented copy asleep, three 150 ns runs |
-| sequencing | ss_cold, ff_hot | 160 | whole circuit, 600 ns with each supply absent in turn |
-| bias | tt, ss_cold, ff_hot | 110 | bias with seven samplers and 14 preamplifiers |
-| clkgen | tt, ss_cold, ff_hot | 13 | clock generator with its line loads |
-| preamp | tt, ss_cold, ff_hot | 6 | one preamplifier and its load, 4 us sweep |
-| latch | tt, ss_cold, ff_hot | 5 | latch with its input sources |
-| noise | tt, ss_cold, ff_hot | 1 | operating point, AC and noise of one comparator |
-| fault preamp_reset_open | tt, ss_cold, ff_hot | 240 | monitor bench with the patch applied |
+| monitor | tt, ss_cold, ff_hot | 980 to 1040 | whole circuit with the extracted array, 291 ns |
+| systematic | tt | 1115 | whole circuit with the extracted array, 397 ns |
+| standby | ff_hot | 1335 | whole circuit and an instrumented copy, three 150 ns runs asleep and one 80 ns run awake |
+| offset | 20 mismatch samples at tt | 197 | seven schematic slices on the real ladder, bias and clock generator, 92 ns |
+| sequencing | ss_cold, ff_hot | about 360 | whole circuit, 600 ns with each supply absent in turn |
+| array | tt, ss_cold, ff_hot | 430 to 530 | extracted array on the schematic ladder, bias and clock generator |
+| bias | tt, ss_cold, ff_hot | 112 | bias with seven samplers and 14 preamplifiers |
+| recovery | tt, ss_cold, ff_hot | 60 | one slice on the real ladder, bias and clock generator, 101 ns |
+| clkgen | tt, ss_cold, ff_hot | 17 | clock generator with its line loads |
+| preamp | tt, ss_cold, ff_hot | 15 | one preamplifier and its load, 4 us sweep |
+| latch | tt, ss_cold, ff_hot | 11 | latch with its input sources |
+| noise | tt, ss_cold, ff_hot | 3 | operating point, AC and noise of one comparator |
+| fault preamp_reset_open | tt, ss_cold, ff_hot | 65 in all | recovery bench with the patch applied |
+
+Magic draws the array in under 2 s, its extraction takes 8 s, KLayout's DRC 14 s and netgen's LVS 8 s. The
+layout fault (the latch's substrate ties dropped) is caught by the own rule script in 2 s.
