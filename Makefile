@@ -25,6 +25,9 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(NETLIST_DIR)) $< >/dev/null
 	@test -s $@
 
+# the clock generator's netlist carries its two sub-cells
+$(NETLIST_DIR)/clkgen.spice: xschem/level_shifter.sch xschem/well_selector.sch
+
 # whole circuit at tt, then its code cycle by cycle
 sim: netlists layout
 	signoff sim $(CONFIG) monitor --corner tt
