@@ -379,3 +379,25 @@ generator with its VWELL-domain bottom-plate and equaliser drivers takes 0.51 mW
 tt is 0.29 mW ladder, 0.10 mW bias, 0.51 mW clock generator and 0.85 mW array, 1.76 mW in all (standby bench,
 schematic, before the latch and bias of this work), against 1.42 mW for the first circuit. The whole circuit with
 the extracted array takes 1.91 mW at tt (`.ci/run` of 2026-12-24), so the power row is open.
+
+Memory at the sampling instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The NMOS VCM switches and equaliser have almost no overdrive at tt. With their gates at 1.2 V and their sources
+near 0.7 V, the body effect puts the threshold close to the gate drive. XP therefore does not return to VCM in the
+0.5 ns that the VCM switches are closed. It drifted from 0.81 V to 0.68 V over ten cycles against a VCM of 0.70 V,
+and XP - XN read -1.0 mV when the equaliser turned off, after cycles of only 5 mV (one slice on the real ladder,
+bias and clock generator, scratch copy of the recovery bench at tt, XP - XN taken where the equaliser gate
+crosses VCM + 0.45 V). After 150 mV and 200 mV cycles it read -1.4 to -1.7 mV, and +0.4 mV after -150 mV.
+
+Three repairs were tried on that scratch bench. The first, a 10 um equaliser, is described under "Wider sampler
+switches". A 5/0.25 um PMOS in parallel with the equaliser, with its well on VCM and its gate driven by a local
+inverter from EQ, brought the quiet-cycle figure to -0.11 mV. With 5/0.25 um PMOS VCM switches added in the same
+way, XP held VCM within 2 mV and the quiet-cycle figure fell to -0.03 mV. The memory of large cycles stayed,
+-0.76 and -0.98 mV after +150 and +200 mV and +0.91 mV after -150 mV, since it is set by the top plates. They
+settle through the sample switch and the always-on C_N switch with a time constant of about 0.25 ns after the
+bottom-plate excursions at the start of the sample phase, and the differential current they drive through C_P and
+C_N is still flowing when the equaliser opens. A 15 um PMOS equaliser beside those VCM switches, the third try,
+made 3 of the bench's 10
+decisions wrong and was dropped. The PMOS switches need a local inverter and a VCM well in each slice of the drawn
+array, so they are not yet in the design, and the reset residue row stays open.
