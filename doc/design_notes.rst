@@ -398,6 +398,5 @@ way, XP held VCM within 2 mV and the quiet-cycle figure fell to -0.03 mV. The me
 settle through the sample switch and the always-on C_N switch with a time constant of about 0.25 ns after the
 bottom-plate excursions at the start of the sample phase, and the differential current they drive through C_P and
 C_N is still flowing when the equaliser opens. A 15 um PMOS equaliser beside those VCM switches, the third try,
-made 3 of the bench's 10
-decisions wrong and was dropped. The PMOS switches need a local inverter and a VCM well in each slice of the drawn
-array, so they are not yet in the design, and the reset residue row stays open.
+made 3 of the bench's 10 decisions wrong and was dropped. The PMOS switches need a local inverter and a VCM well
+in each slice of the drawn array, so they are not yet in the design, and the reset residue row stays open.

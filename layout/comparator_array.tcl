@@ -547,7 +547,7 @@ proc sampler {} {
 set latch_height 15.78
 set latch_strobe 1.0
 set latch_enable 15.38
-set latch_out 22.9
+set latch_out 23.3
 set latch_rails {0.6 5.5}
 
 proc mirror {x} {expr {2 * $::centre - $x}}
@@ -665,7 +665,7 @@ proc latch {} {
     }
 
     # DP and DN rise between the halves, over the same span of tracks
-    set rise_p [expr {$centre + 2.3}]
+    set rise_p [expr {$centre + 2.6}]
     set rise_n [mirror $rise_p]
     set outside [expr {[lindex [dict get $pair columns] end] + 0.45}]
     set risers [list [mirror $outside] $outside]
@@ -706,57 +706,63 @@ proc latch {} {
     for {set k 0} {$k < 5} {incr k} {lappend channel [expr {$pad_n + 0.53 + 0.41 * $k}]}
     lassign $channel c_strobe c_enable c_cross - c_back
     set pad_p [expr {$c_back + 0.82}]
+    set c_stb [expr {$c_back + 0.41}]
     set bottom [expr {$pad_p + 0.22}]
     set above {}
     # OUT and QB cross the slice at the top, QB on Metal4 a track higher than OUT, because they swing
     # apart as the output latch flips: side by side on Metal2 they coupled 5 fF
     foreach k {0 1 2 4} {lappend above [expr {$bottom + 1.96 + 0.41 * $k}]}
+
+    # DP and DN end on a short track just over XM6 and XM7; STB joins its risers on Metal3 over XM2,
+    # clear of the drain tracks
+    set over_dp [expr {$bottom + 0.62}]
+    set link [expr {$bottom + 1.35}]
     rect nwell 0 [expr {$bottom - 0.31}] $pitch [expr {$avdd + 0.5}]
 
     # P side first, then its mirror; XM28 has no partner, so XM25 stands one finger nearer the centre
     # than the mirror of XM27, and XM33 has none either
     set nmos_row [list \
         XM1                 $centre       {STB AVSS}             {STROBE} \
-        XM14                14.8          {AVSS OP}              {DP} \
-        XM12                16.0          {OP AVSS}              {ON} \
-        {XM18 XM19 XM28 XM27} 20.11       {SB S1 AVSS Q1 QB}     {OP EN EN OP} \
-        XM32                22.6          {QB AVSS}              {OUT} \
-        XM15                [mirror 14.8] {ON AVSS}              {DN} \
-        XM13                [mirror 16.0] {AVSS ON}              {OP} \
-        {XM25 XM23 XM22}    [mirror 19.855] {OUT AVSS R1 RB}     {ON EN ON} \
-        XM30                [mirror 22.6] {AVSS OUT}             {QB}]
+        XM12                14.755        {AVSS OP}              {ON} \
+        XM14                15.9          {OP AVSS}              {DP} \
+        {XM18 XM19 XM28 XM27} 18.01       {SB S1 AVSS Q1 QB}     {OP EN EN OP} \
+        XM32                19.8          {QB AVSS}              {OUT} \
+        XM15                [mirror 15.9] {AVSS ON}              {DN} \
+        XM13                [mirror 14.755] {ON AVSS}            {OP} \
+        {XM25 XM23 XM22}    [mirror 17.755] {OUT AVSS R1 RB}     {ON EN ON} \
+        XM30                [mirror 19.8] {AVSS OUT}             {QB}]
     set pmos_row [list \
         XM2                 $centre       {AVDD STB}             {STROBE} \
-        XM6                 14.8          {AVDD DP}              {STROBE} \
-        XM10                16.0          {OP XP}                {ON} \
-        XM8                 17.6          {AVDD XP AVDD}         {STB STB} \
-        {XM16 XM17}         19.6          {AVDD SB AVDD}         {OP EN} \
-        XM24                21.2          {OUT AVDD}             {SB} \
-        XM31                22.6          {QB AVDD}              {OUT} \
-        XM33                24.0          {QB AVDD}              {EN} \
-        XM7                 [mirror 14.8] {DN AVDD}              {STROBE} \
-        XM11                [mirror 16.0] {XN ON}                {OP} \
-        XM9                 [mirror 17.6] {AVDD XN AVDD}         {STB STB} \
-        {XM21 XM20}         [mirror 19.6] {AVDD RB AVDD}         {EN ON} \
-        XM26                [mirror 21.2] {AVDD QB}              {RB} \
-        XM29                [mirror 22.6] {AVDD OUT}             {QB}]
+        XM10                14.755        {XP OP}                {ON} \
+        XM6                 16.155        {DP AVDD}              {STROBE} \
+        {XM16 XM17}         17.5          {AVDD SB AVDD}         {OP EN} \
+        XM24                18.8          {OUT AVDD}             {SB} \
+        XM8                 20.1          {AVDD XP AVDD}         {STB STB} \
+        XM31                21.4          {QB AVDD}              {OUT} \
+        XM33                22.45         {QB AVDD}              {EN} \
+        XM7                 [mirror 16.155] {AVDD DN}            {STROBE} \
+        XM11                [mirror 14.755] {ON XN}              {OP} \
+        XM9                 [mirror 20.1] {AVDD XN AVDD}        {STB STB} \
+        {XM21 XM20}         [mirror 17.5] {AVDD RB AVDD}        {EN ON} \
+        XM26                [mirror 18.8] {AVDD QB}             {RB} \
+        XM29                [mirror 21.4] {AVDD OUT}            {QB}]
 
     # net: riser, drain track below the NMOS row, gate track, drain track above the PMOS row
     lassign $above over_1 over_2 over_3 over_4
     set routes [dict create \
-        STB    [list {14.5 12.1}   $below $pad_p    $over_1] \
-        OP     [list 16.4          $below $c_cross  $over_1] \
-        ON     [list [mirror 16.4] $below $c_cross  $over_1] \
-        DP     [list $rise_p       {}     $pad_n    $over_2] \
-        DN     [list $rise_n       {}     $pad_n    $over_2] \
+        STB    [list {14.5 12.1}   $below $c_stb    $link] \
+        OP     [list 15.38         $below $c_cross  $over_1] \
+        ON     [list [mirror 15.38] $below $c_cross $over_1] \
+        DP     [list $rise_p       {}     $pad_n    $over_dp] \
+        DN     [list $rise_n       {}     $pad_n    $over_dp] \
         XP     [list {}            {}     {}        $over_2] \
         XN     [list {}            {}     {}        $over_2] \
-        SB     [list 18.6          $below $pad_p    $over_1] \
-        RB     [list [mirror 18.6] $below $pad_p    $over_1] \
+        SB     [list 17.05         $below $pad_p    $over_1] \
+        RB     [list [mirror 17.05] $below $pad_p   $over_1] \
         STROBE [list $centre       {}     $c_strobe {}] \
         EN     [list {}            {}     $c_enable {}] \
-        OUT    [list [mirror 21.8] $below {}        $over_3] \
-        QB     [list 21.8          $below {}        $over_4]]
+        OUT    [list [mirror 19.3] $below {}        $over_3] \
+        QB     [list 19.3          $below {}        $over_4]]
     set points [dict create]
     set nmos_gates [dict create]
     foreach {devices x columns gate_nets} $nmos_row {
@@ -786,6 +792,11 @@ proc latch {} {
                     dict lappend points $net,$level $x
                 } else {
                     dict lappend points $net,$level [sd $row $j $level]
+                    if {$net eq "STB"} {
+                        set x [lindex [dict get $row columns] $j]
+                        via 2 $x $level
+                        vwire m2 $x [expr {$level - 0.25}] [expr {$level + 0.25}] 0.3
+                    }
                 }
             }
         }
@@ -844,7 +855,7 @@ proc latch {} {
     # second risers of OUT and QB, to the output latch's gates, and the enable risers at both ends
     set out_riser $latch_out
     set qb_riser [mirror $out_riser]
-    set enable_riser 24.6
+    set enable_riser 24.2
     dict lappend spans OUT,$pad_n $out_riser
     dict lappend spans OUT,$over_3 $out_riser
     dict lappend spans QB,$pad_n $qb_riser
@@ -859,6 +870,8 @@ proc latch {} {
             track $level [lmap x $xs {if {$x > $centre} continue; set x}]
         } elseif {$net eq "QB" && $level == $over_4} {
             track $level $xs m4
+        } elseif {$net eq "STB" && $level == $link} {
+            track $level $xs m3
         } else {
             track $level $xs
         }
@@ -873,6 +886,7 @@ proc latch {} {
                 if {$level eq ""} continue
                 if {$net eq "QB" && $level == [lindex $levels end]} {
                     via 3 $x $level
+                } elseif {$net eq "STB" && $level == $link} {
                 } else {
                     via 2 $x $level
                 }
