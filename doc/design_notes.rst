@@ -349,6 +349,15 @@ until the boost ends near 30 ns, and VCM then relaxes with the replica's own tim
 8 um follower or a second follower during the boost made VBN follow the core's overshoot and ring (41 to 63 ns),
 removing the pull-down gave 57 ns at ss_cold, and a longer boost stepped VCM by 6 mV at its end.
 
+Two more tries were made on the bias bench and neither is in the design. In the first, the pull-down was removed
+and the boost tails were biased from a small copy of the VBN regulator, which reaches VBN's final level as fast
+as the core settles. Start-up became 23.0 ns at tt and 28.5 ns at ss_cold, but 30.4 ns at ff_hot (19.0 ns
+before), because the timed boost ends at 12 ns with VCM still 70 mV low after a VBN overshoot. At ss_cold it was
+limited by a 1.6 mV VBN overshoot and the core's own 0.6 % tail. A larger timing capacitor (10 um square), the
+second try, made tt and ss_cold worse. The level that VCM holds during the boost differs from its clocked level
+by a different amount at each corner (+15 mV at ss_cold, -14 mV at ff_hot for a 3x boost copy), so no fixed boost
+ratio can fit, and the next step is a boost that ends on VCM itself or a VCM buffer.
+
 Drawn array
 ~~~~~~~~~~~
 
