@@ -13,7 +13,7 @@ MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim signoff test crossings layout kit-rules layout-png clean
+.PHONY: all netlists sim signoff test crossings offset-budget layout kit-rules layout-png clean
 
 all: netlists
 
@@ -43,6 +43,12 @@ test: netlists
 # each block's shortest bench once at the crossings of the specification's ranges
 crossings: netlists
 	signoff sim benches/crossings.toml preamp latch bias clkgen ladder recovery -j 4 --out build/crossings
+
+# offset per stage at tt: the offset bench's own decks, with the kit's mismatch on in one stage at a time
+BUDGET_DIR := build/budget
+offset-budget: netlists
+	signoff sim $(CONFIG) offset --corner tt --samples 2 -j 2 --out $(BUDGET_DIR)/source
+	$(PYTHON) scripts/offset_budget.py $(BUDGET_DIR)/source/spec/offset/tt_sample_1 $(BUDGET_DIR)/stages -j 2
 
 # the comparator array, drawn from nothing by its Magic script; the script stops on a device size that
 # differs from the schematic, and Magic exits cleanly even then, so the log is checked

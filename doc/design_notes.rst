@@ -131,6 +131,32 @@ plan's 0.5 s/ns. Device evaluation takes 83 % of it, at about 2.7 ms per Newton 
 of the top level (scratch run with ``.options acct``), so the benches were shortened rather than the tolerances
 loosened: the offset staircase takes 4 mV steps and starts 37 ns after enable, and every deck sets its maximum time step.
 
+Offset budget
+~~~~~~~~~~~~~
+
+``make offset-budget`` takes the offset bench's decks at tt and runs each one with the kit's mismatch left on in a
+single stage (``mm_ok=0`` on every other device), three seeds a stage, seven comparators each. A stage's share is
+the rms of its thresholds less those of the copy without mismatch, so the latch and preamp 2 are already referred
+to the rail through the gain in front of them.
+
+   ==========  ==================  ==================
+   stage       rms at the rail     largest of 21
+   ==========  ==================  ==================
+   preamp 1    2.35 mV             4.12 mV
+   latch       0.81 mV             1.87 mV
+   preamp 2    0.78 mV             1.38 mV
+   ladder      0.10 mV             0.26 mV
+   sampler     0.06 mV             0.13 mV
+   sum         2.61 mV (rss)
+   ==========  ==================  ==================
+
+Preamp 1's pair and loads dominate, so a smaller offset needs a larger preamp 1 pair or more gain in its
+load, not a better latch. The latch's own input offset, 7.4 mV at one sigma, divided by the chain's gain at the
+strobe (7.9 at tt in the monitor bench, extracted array) gives 0.94 mV, close to the 0.81 mV found here. Without mismatch the
+thresholds sit 1.31 to 1.68 mV above their ideal values. The whole slices on the same decks read 1.6 mV rms over
+two seeds, and 2.0 to 2.8 mV over the 20 samples of the offset rows in the sign-off run. Figures from
+``make offset-budget`` of 2026-12-24 at 18:06 UTC, schematic slices on the offset bench's own rail feeds, tt.
+
 Design failures
 ---------------
 

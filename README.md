@@ -77,6 +77,11 @@ so CODE arrives 0.77 to 0.92 ns after CLK instead of within 0.8 ns. The same sli
 wrong codes at tt and ss_cold (monitor bench on the schematic array, a scratch run made before the bias of this
 work).
 
+The offset budget per stage, from `make offset-budget` (schematic slices at tt, the kit's mismatch on in one stage
+at a time, three seeds, run of 2026-12-24), is 2.35 mV rms at the rail for preamp 1, 0.81 mV for the latch,
+0.78 mV for preamp 2, 0.10 mV for the ladder and 0.06 mV for the sampler, 2.61 mV root sum of squares. Preamp 1
+dominates (design notes, offset budget).
+
 Other figures from the same run. The preamplifier chain reaches a gain of 7.9 from the rail to the preamp 2 output
 at the strobe at tt (7.0 at ss_cold, 8.7 at ff_hot), and alpha, the share of the rail step that reaches the
 preamplifier input, is 0.58 at tt (noise bench). The latch gives CODE 0.51 ns after CLK at tt, 0.77 ns at ss_cold
@@ -121,7 +126,7 @@ crossing.
 | spice/ | the slice, the seven-slice comparator_array and the top droop_monitor; slice_loaded adds estimated local wires for the benches that stay on the schematic |
 | layout/ | the Magic script that draws the comparator array, and the script that renders its picture |
 | benches/ | ngspice decks, one per bench of the sign-off configurations, the code checker, and the crossings configuration |
-| scripts/ | the own measure of two of the kit's layout rules, and the device-facts runner |
+| scripts/ | the own measure of two of the kit's layout rules, the offset budget runner, and the device-facts runner |
 | signoff/ | the two sign-off configurations, the specification's limits and the pending list |
 | doc/ | design notes, device facts, the design review and the layout picture |
 | tests/ | tests of the project's own scripts, and planted faults |
@@ -158,6 +163,7 @@ make test        # netlists and the tests of the project's own scripts
 make layout      # the comparator array's GDS in build/layout
 make kit-rules   # the own measure of LU.b and the wide-metal spacing on it
 make crossings   # each block's shortest bench at the crossings of the specification's ranges
+make offset-budget  # each stage's share of the offset at tt
 ```
 
 `.ci/run` installs what is missing, builds the netlists and the layout, measures the kit rules, runs `signoff run`
