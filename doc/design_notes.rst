@@ -396,6 +396,23 @@ side, at 0.15 and 0.18 fF. The equaliser and bottom-plate gate lines first cross
 to XN) and now run between or beyond both tracks. After these repairs code_errors at tt went from 14 to 0
 (array bench, extracted).
 
+The drawn latch was slow at ss_cold: 748 ps from STROBE to OUT against 393 ps on the schematic, and CODE came
+0.77 to 0.92 ns after CLK. About 5 fF of wiring on each of DP, DN, OP and ON doubled the charge that the latch
+switches, and the first stage took 420 ps to bring DP and DN to half supply instead of 185 ps. A first redraw of
+the latch section took the array's wrong codes at ss_cold from 13 to 2. A second, tighter latch section with
+wider second-stage devices (M8 and M9 2 um, M10 and M11 1.5 um) and stronger set and reset pull-downs (0.8 um
+NMOS, 0.22 um PMOS) brought the drawn latch to 603 to 631 ps at +-25 mV (scratch deck with the extracted latch,
+ss_cold) and the array's wrong codes at ss_cold to one. Comparator 7 at +5 mV now settles 0.79 ns after CLK, so
+only 10 ps remain at ss_cold. A wider tail switch (0.8 and 1.2 um against 0.4 um), the third try, sped up the
+first stage but took its gain, so the second stage's layout asymmetry decided, and at 1.2 um a -2 mV input
+resolved the wrong way. The 0.4 um switch was kept. The new sizes take 19.9 uW at tt against 18.4 uW, and the
+latch's input offset fell from 7.4 to 5.7 mV at one sigma (20 seeds, scratch latch deck, tt).
+
+The one error left at ss_cold is comparator 1 reading high 5 mV below its threshold, after cycles at +80 mV.
+XP - XN at the strobe is -0.46 mV against about -2.9 mV expected, and preamp 2 is still at +9.7 mV at the end of
+its reset, so the latch receives the wrong sign. That is the memory of the sampler and preamplifiers described
+under "Memory at the sampling instant", not the latch.
+
 Reset release and rail steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

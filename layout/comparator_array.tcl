@@ -28,27 +28,27 @@ set sizes {
     latch   XM5  nmos 4    0.35 4
     latch   XM6  pmos 0.22 0.13 1
     latch   XM7  pmos 0.22 0.13 1
-    latch   XM8  pmos 1.5  0.13 2
-    latch   XM9  pmos 1.5  0.13 2
-    latch   XM10 pmos 1.2  0.13 1
-    latch   XM11 pmos 1.2  0.13 1
+    latch   XM8  pmos 2    0.13 2
+    latch   XM9  pmos 2    0.13 2
+    latch   XM10 pmos 1.5  0.13 1
+    latch   XM11 pmos 1.5  0.13 1
     latch   XM12 nmos 0.4  0.35 1
     latch   XM13 nmos 0.4  0.35 1
     latch   XM14 nmos 0.7  0.13 1
     latch   XM15 nmos 0.7  0.13 1
-    latch   XM16 pmos 0.3  0.13 1
-    latch   XM17 pmos 0.3  0.13 1
-    latch   XM18 nmos 0.5  0.13 1
-    latch   XM19 nmos 0.5  0.13 1
-    latch   XM20 pmos 0.3  0.13 1
-    latch   XM21 pmos 0.3  0.13 1
-    latch   XM22 nmos 0.5  0.13 1
-    latch   XM23 nmos 0.5  0.13 1
-    latch   XM24 pmos 1.5  0.13 1
-    latch   XM25 nmos 0.5  0.13 1
-    latch   XM26 pmos 1.5  0.13 1
-    latch   XM27 nmos 0.5  0.13 1
-    latch   XM28 nmos 0.5  0.13 1
+    latch   XM16 pmos 0.22 0.13 1
+    latch   XM17 pmos 0.22 0.13 1
+    latch   XM18 nmos 0.8  0.13 1
+    latch   XM19 nmos 0.8  0.13 1
+    latch   XM20 pmos 0.22 0.13 1
+    latch   XM21 pmos 0.22 0.13 1
+    latch   XM22 nmos 0.8  0.13 1
+    latch   XM23 nmos 0.8  0.13 1
+    latch   XM24 pmos 2    0.13 2
+    latch   XM25 nmos 0.8  0.13 1
+    latch   XM26 pmos 2    0.13 2
+    latch   XM27 nmos 0.8  0.13 1
+    latch   XM28 nmos 0.8  0.13 1
     latch   XM29 pmos 0.3  0.13 1
     latch   XM30 nmos 0.3  0.13 1
     latch   XM31 pmos 0.3  0.13 1
@@ -547,7 +547,7 @@ proc sampler {} {
 set latch_height 15.78
 set latch_strobe 1.0
 set latch_enable 15.38
-set latch_out 22.9
+set latch_out 22.7
 set latch_rails {0.6 5.5}
 
 proc mirror {x} {expr {2 * $::centre - $x}}
@@ -570,12 +570,13 @@ proc latch_row {type devices x edge columns gate_nets} {
 }
 
 # channel track of a gate: OP and ON run on the crossing track on their own side of the centre and
-# two tracks higher on the far side
-proc latch_gate_track {net x routes back out} {
+# two tracks higher on the far side; the enable gates stay at their own row's pads
+proc latch_gate_track {net x type routes levels} {
     switch $net {
-        OP {if {$x < $::centre} {return $back}}
-        ON {if {$x > $::centre} {return $back}}
-        OUT - QB {return $out}
+        OP {if {$x < $::centre} {return [dict get $levels back]}}
+        ON {if {$x > $::centre} {return [dict get $levels back]}}
+        OUT - QB {return [dict get $levels out]}
+        EN {return [dict get $levels ${type}_enable]}
     }
     return [lindex [dict get $routes $net] 2]
 }
@@ -665,7 +666,7 @@ proc latch {} {
     }
 
     # DP and DN rise between the halves, over the same span of tracks
-    set rise_p [expr {$centre + 2.3}]
+    set rise_p [expr {$centre + 2.7}]
     set rise_n [mirror $rise_p]
     set outside [expr {[lindex [dict get $pair columns] end] + 0.45}]
     set risers [list [mirror $outside] $outside]
@@ -690,73 +691,83 @@ proc latch {} {
 
     # rows and tracks, bottom to top: AVSS rail, drain track, NMOS row (tops aligned), its gate pads,
     # the channel, the PMOS gate pads, PMOS row (bottoms aligned), drain tracks, AVDD rail. Gate nets
-    # of one row only (DP, DN, STB, SB, RB and the output latch's) run on M2 at their row's pad height,
-    # which keeps the channel that every OP and ON riser and gate line crosses short
+    # of one row only (DP, DN, SB, RB, STB, the NMOS enable gates and the output latch's) run on M2 at
+    # their row's pad height, which keeps the channel that every OP and ON riser and gate line crosses
+    # short
     set below 6.05
     set top 7.2
     set pad_n [expr {$top + 0.22}]
 
-    # channel: STROBE, EN, OP and ON on their own side, an empty track, OP and ON on the far side.
-    # EN keeps STROBE two tracks from OP and ON, where their crossing matters little, and the empty
-    # track halves the coupling between OP and ON, which swing apart as the latch regenerates (the
-    # wiring on OP and ON is worth about 0.2 ns of the latch's delay at ss_cold). XM14 and XM6 share a
-    # gate column, so STROBE keeps 0.53 um from the NMOS pads: Magic merges via cuts 0.22 um apart
-    # into one contact when it reads the GDS back, and that shorted DP to STROBE
-    set channel {}
-    for {set k 0} {$k < 5} {incr k} {lappend channel [expr {$pad_n + 0.53 + 0.41 * $k}]}
-    lassign $channel c_strobe c_enable c_cross - c_back
-    set pad_p [expr {$c_back + 0.82}]
+    # A neighbour on the same layer at the minimum space adds about 0.23 fF/um, several times a line's
+    # own capacitance, so OP and ON have no neighbour on the next channel track along their length,
+    # their risers run on Metal4, where nothing else is vertical, and the PMOS enable gates take a track
+    # of their own beside their pads. STROBE keeps 0.53 um from the NMOS pads: Magic merges via cuts
+    # 0.22 um apart into one contact when it reads the GDS back
+    set c_strobe [expr {$pad_n + 0.53}]
+    set c_cross [expr {$c_strobe + 0.82}]
+    set c_back [expr {$c_cross + 0.82}]
+    set c_enable [expr {$c_back + 0.41}]
+    set pad_p [expr {$c_enable + 0.41}]
     set bottom [expr {$pad_p + 0.22}]
     set above {}
     # OUT and QB cross the slice at the top, QB on Metal4 a track higher than OUT, because they swing
     # apart as the output latch flips: side by side on Metal2 they coupled 5 fF
     foreach k {0 1 2 4} {lappend above [expr {$bottom + 1.96 + 0.41 * $k}]}
+    lassign $above over_1 over_2 over_3 over_4
+
+    # short drain tracks just over XM10 and XM11 (OP, ON) and XM6 and XM7 (DP, DN), and the Metal3
+    # link between STB's risers over XM2
+    set over_op [expr {$bottom + 1.55}]
+    set over_dp [expr {$bottom + 0.62}]
+    set link [expr {$bottom + 1.35}]
     rect nwell 0 [expr {$bottom - 0.31}] $pitch [expr {$avdd + 0.5}]
 
-    # P side first, then its mirror; XM28 has no partner, so XM25 stands one finger nearer the centre
-    # than the mirror of XM27, and XM33 has none either
+    # P side first, then its mirror. XM8 sits beside XM2, so STB and XP stay short, and the set gate
+    # beside the second stage. The set gate's PMOS is offset from its NMOS, so that no OP gate line
+    # runs beside an enable gate line across the channel. XM28 has no partner, so XM25 stands one
+    # finger nearer the centre than the mirror of XM27, and XM33 has none either
     set nmos_row [list \
         XM1                 $centre       {STB AVSS}             {STROBE} \
         XM14                14.8          {AVSS OP}              {DP} \
         XM12                16.0          {OP AVSS}              {ON} \
-        {XM18 XM19 XM28 XM27} 20.11       {SB S1 AVSS Q1 QB}     {OP EN EN OP} \
-        XM32                22.6          {QB AVSS}              {OUT} \
+        {XM18 XM19 XM28 XM27} 18.45       {SB S1 AVSS Q1 QB}     {OP EN EN OP} \
+        XM32                21.35         {QB AVSS}              {OUT} \
         XM15                [mirror 14.8] {ON AVSS}              {DN} \
         XM13                [mirror 16.0] {AVSS ON}              {OP} \
-        {XM25 XM23 XM22}    [mirror 19.855] {OUT AVSS R1 RB}     {ON EN ON} \
-        XM30                [mirror 22.6] {AVSS OUT}             {QB}]
+        {XM25 XM23 XM22}    [mirror 18.195] {OUT AVSS R1 RB}     {ON EN ON} \
+        XM30                [mirror 21.35] {AVSS OUT}             {QB}]
     set pmos_row [list \
         XM2                 $centre       {AVDD STB}             {STROBE} \
-        XM6                 14.8          {AVDD DP}              {STROBE} \
-        XM10                16.0          {OP XP}                {ON} \
-        XM8                 17.6          {AVDD XP AVDD}         {STB STB} \
-        {XM16 XM17}         19.6          {AVDD SB AVDD}         {OP EN} \
-        XM24                21.2          {OUT AVDD}             {SB} \
-        XM31                22.6          {QB AVDD}              {OUT} \
-        XM33                24.0          {QB AVDD}              {EN} \
-        XM7                 [mirror 14.8] {DN AVDD}              {STROBE} \
-        XM11                [mirror 16.0] {XN ON}                {OP} \
-        XM9                 [mirror 17.6] {AVDD XN AVDD}         {STB STB} \
-        {XM21 XM20}         [mirror 19.6] {AVDD RB AVDD}         {EN ON} \
-        XM26                [mirror 21.2] {AVDD QB}              {RB} \
-        XM29                [mirror 22.6] {AVDD OUT}             {QB}]
+        XM8                 14.6          {AVDD XP AVDD}         {STB STB} \
+        XM10                16.0          {XP OP}                {ON} \
+        XM6                 17.05         {DP AVDD}              {STROBE} \
+        {XM16 XM17}         18.45         {AVDD SB AVDD}         {OP EN} \
+        XM24                20.06         {AVDD OUT AVDD}        {SB SB} \
+        XM31                21.35         {AVDD QB}              {OUT} \
+        XM33                22.45         {QB AVDD}              {EN} \
+        XM9                 [mirror 14.6] {AVDD XN AVDD}         {STB STB} \
+        XM11                [mirror 16.0] {ON XN}                {OP} \
+        XM7                 [mirror 17.05] {AVDD DN}             {STROBE} \
+        {XM21 XM20}         [mirror 18.45] {AVDD RB AVDD}       {EN ON} \
+        XM26                [mirror 20.06] {AVDD QB AVDD}         {RB RB} \
+        XM29                [mirror 21.35] {OUT AVDD}             {QB}]
 
     # net: riser, drain track below the NMOS row, gate track, drain track above the PMOS row
-    lassign $above over_1 over_2 over_3 over_4
     set routes [dict create \
-        STB    [list {14.5 12.1}   $below $pad_p    $over_1] \
-        OP     [list 16.4          $below $c_cross  $over_1] \
-        ON     [list [mirror 16.4] $below $c_cross  $over_1] \
-        DP     [list $rise_p       {}     $pad_n    $over_2] \
-        DN     [list $rise_n       {}     $pad_n    $over_2] \
+        STB    [list {14.45 12.15} $below $pad_p    $link] \
+        OP     [list 15.345        $below $c_cross  $over_op] \
+        ON     [list [mirror 15.345] $below $c_cross $over_op] \
+        DP     [list $rise_p       {}     $pad_n    $over_dp] \
+        DN     [list $rise_n       {}     $pad_n    $over_dp] \
         XP     [list {}            {}     {}        $over_2] \
         XN     [list {}            {}     {}        $over_2] \
-        SB     [list 18.6          $below $pad_p    $over_1] \
-        RB     [list [mirror 18.6] $below $pad_p    $over_1] \
+        SB     [list 17.95         $below $pad_p    $over_1] \
+        RB     [list [mirror 17.95] $below $pad_p   $over_1] \
         STROBE [list $centre       {}     $c_strobe {}] \
-        EN     [list {}            {}     $c_enable {}] \
-        OUT    [list [mirror 21.8] $below {}        $over_3] \
-        QB     [list 21.8          $below {}        $over_4]]
+        EN     [list {}            {}     {}        {}] \
+        OUT    [list [mirror 20.7] $below {}        $over_3] \
+        QB     [list 20.7          $below {}        $over_4]]
+    set levels [dict create back $c_back out $pad_n nmos_enable $pad_n pmos_enable $c_enable]
     set points [dict create]
     set nmos_gates [dict create]
     foreach {devices x columns gate_nets} $nmos_row {
@@ -786,14 +797,20 @@ proc latch {} {
                     dict lappend points $net,$level $x
                 } else {
                     dict lappend points $net,$level [sd $row $j $level]
+                    if {$net eq "STB"} {
+                        set x [lindex [dict get $row columns] $j]
+                        via 2 $x $level
+                        vwire m2 $x [expr {$level - 0.25}] [expr {$level + 0.25}] 0.3
+                    }
                 }
             }
         }
         foreach net $gate_nets xg [dict get $row gates] k [lsearch -all $gate_nets *] {
-            set level [latch_gate_track $net $xg $routes $c_back $pad_n]
-            # a gate shared with the NMOS row below is one M1 line across the channel
+            set level [latch_gate_track $net $xg pmos $routes $levels]
+            # a gate shared with the NMOS row below is one M1 line across the channel, except an enable
+            # gate, whose line would run beside the set gate's OP lines
             set key [format %.3f $xg]
-            if {[dict exists $nmos_gates $key] && [lindex [dict get $nmos_gates $key] 0] eq $net} {
+            if {$net ne "EN" && [dict exists $nmos_gates $key] && [lindex [dict get $nmos_gates $key] 0] eq $net} {
                 set from [dict get [lindex [dict get $nmos_gates $key] 1] top]
                 vwire m1 $xg [expr {$from - 0.08}] [expr {[dict get $row bottom] + 0.08}] 0.26
                 via 1 $xg $level h h
@@ -806,7 +823,7 @@ proc latch {} {
     }
     dict for {key found} $nmos_gates {
         lassign $found net row k
-        set level [latch_gate_track $net $key $routes $c_back $pad_n]
+        set level [latch_gate_track $net $key nmos $routes $levels]
         dict lappend points $net,$level [gate $row $k top $level]
     }
     dict for {net route} $routes {
@@ -828,7 +845,7 @@ proc latch {} {
         dict set spans $key $xs
     }
 
-    # OP and ON cross at the centre: OP steps between its two tracks on M2, ON passes over it on M3
+    # OP and ON cross at the centre: OP steps between its two tracks on M2, ON passes over it on M4
     set jog [expr {$centre - 0.6}]
     set land [expr {$centre + 0.6}]
     dict lappend spans OP,$c_cross $centre
@@ -836,44 +853,59 @@ proc latch {} {
     vwire m2 $centre $c_cross $c_back
     dict lappend spans ON,$c_cross $jog
     dict lappend spans ON,$c_back $land
-    via 2 $jog $c_cross
-    vwire m3 $jog $c_cross [expr {$c_back + 0.1}]
-    hwire m3 $c_back [expr {$jog - 0.1}] $land
-    via 2 $land $c_back
+    foreach {x y} [list $jog $c_cross $land $c_back] {
+        via 2 $x $y
+        via 3 $x $y
+        vwire m3 $x [expr {$y - 0.25}] [expr {$y + 0.25}] 0.3
+    }
+    vwire m4 $jog $c_cross [expr {$c_back + 0.1}]
+    hwire m4 $c_back [expr {$jog - 0.1}] [expr {$land + 0.1}]
 
-    # second risers of OUT and QB, to the output latch's gates, and the enable risers at both ends
+    # second risers of OUT and QB, to the output latch's gates, and the enable risers beside the set
+    # and reset gates
     set out_riser $latch_out
     set qb_riser [mirror $out_riser]
-    set enable_riser 24.6
+    set enable_riser 19.15
+    set outer_enable 23.6
     dict lappend spans OUT,$pad_n $out_riser
     dict lappend spans OUT,$over_3 $out_riser
     dict lappend spans QB,$pad_n $qb_riser
     dict lappend spans QB,$over_4 $qb_riser
-    dict lappend spans EN,$c_enable $enable_riser [mirror $enable_riser]
+    foreach level [list $pad_n $c_enable] {dict lappend spans EN,$level $enable_riser [mirror $enable_riser]}
+    dict lappend spans EN,$c_enable $outer_enable
 
-    # tracks; EN has one on each side
+    # tracks; EN has one on each side, and XM33 a piece of its own on the P side, so that the enable
+    # track does not run under SB
     dict for {key xs} $spans {
         lassign [split $key ,] net level
         if {$net eq "EN"} {
-            track $level [lmap x $xs {if {$x < $centre} continue; set x}]
+            set middle [expr {($enable_riser + $outer_enable) / 2.0}]
+            track $level [lmap x $xs {if {$x < $centre || $x > $middle} continue; set x}]
+            if {$level == $c_enable} {track $level [lmap x $xs {if {$x < $middle} continue; set x}]}
             track $level [lmap x $xs {if {$x > $centre} continue; set x}]
         } elseif {$net eq "QB" && $level == $over_4} {
             track $level $xs m4
+        } elseif {$net eq "STB" && $level == $link} {
+            track $level $xs m3
         } else {
             track $level $xs
         }
     }
 
-    # risers
+    # risers, on Metal4 for OP and ON
     dict for {net route} $routes {
         set levels [lassign $route xs]
         foreach x $xs {
             set ys {}
             foreach level $levels {
                 if {$level eq ""} continue
-                if {$net eq "QB" && $level == [lindex $levels end]} {
+                if {$net in {OP ON}} {
+                    via 2 $x $level
                     via 3 $x $level
-                } else {
+                    vwire m3 $x [expr {$level - 0.25}] [expr {$level + 0.25}] 0.3
+                } elseif {$net eq "QB" && $level == [lindex $levels end]} {
+                    via 3 $x $level
+                } elseif {$net ne "STB" || $level != $link} {
                     via 2 $x $level
                 }
                 lappend ys $level
@@ -882,7 +914,7 @@ proc latch {} {
                 DP - DN {lappend ys [expr {$drop - 0.15}]}
                 STROBE {lappend ys $latch_strobe; via 3 $x $latch_strobe}
             }
-            vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+            vwire [expr {$net in {OP ON} ? "m4" : "m3"}] $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         }
     }
     foreach {x to track} [list $out_riser $latch_height $over_3 $qb_riser $over_4 $over_4] {
@@ -890,9 +922,13 @@ proc latch {} {
         if {$track == $over_4} {via 3 $x $track} else {via 2 $x $track}
         vwire m3 $x $pad_n $to
     }
+    via 2 $outer_enable $c_enable
+    vwire m3 $outer_enable $c_enable $latch_enable
+    via 3 $outer_enable $latch_enable
     foreach x [list $enable_riser [mirror $enable_riser]] {
+        via 2 $x $pad_n
         via 2 $x $c_enable
-        vwire m3 $x $c_enable $latch_enable
+        vwire m3 $x $pad_n $latch_enable
         via 3 $x $latch_enable
     }
 
