@@ -432,6 +432,14 @@ tt is 0.29 mW ladder, 0.10 mW bias, 0.51 mW clock generator and 0.85 mW array, 1
 schematic, before the latch and bias of this work), against 1.42 mW for the first circuit. The whole circuit with
 the extracted array takes 1.91 mW at tt (`.ci/run` of 2026-12-24), so the power row is open.
 
+The ladder was the first power repair tried. Units of 4 um instead of 8 um (11.1 kOhm, 108 uA at tt) saved
+0.17 mW, but the extracted array then read the rail high 5 mV below three thresholds at ss_cold, four wrong codes
+against two (array bench). Units of 5.65 um (7.2 kOhm, 159 uA at tt, 143 uA at ss_cold, 174 uA at ff_hot) gave
+the same codes as the 4.8 kOhm ladder at every corner. The taps settle within 0.05 mV by the strobe and the
+recovery bench decides every cycle correctly at tt, ss_cold and ff_hot. These runs used the drawn latch of the
+first redraw. The 7.2 kOhm ladder is kept and saves about 0.11 mW at tt. It works where 9.6 kOhm failed because
+the sampling instant now comes at 1.6 ns instead of 2.95 ns, so the taps have 3.5 ns to recover before the strobe.
+
 Memory at the sampling instant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -113,7 +113,7 @@ crossing.
 |---|---|---|
 | AVDD, AVSS | supply | analog supply, 1.08 V to 1.32 V |
 | VRAIL | input | sensed core rail, 0.95 V to 1.30 V |
-| VREF | input | 1.2 V reference for the 4.8 kOhm ladder; the thresholds are (40 + k) / 48 of the pin voltage, so VREF must come from a source below 2 ohm (each ohm moves them 0.2 mV low) |
+| VREF | input | 1.2 V reference for the 7.2 kOhm ladder; the thresholds are (40 + k) / 48 of the pin voltage, so VREF must come from a source below 2 ohm (each ohm moves them about 0.15 mV low) |
 | CLK | input | 200 MHz clock, high for 2.5 ns; high is the sample phase, and the falling edge ends the preamplifier reset |
 | EN | input | high to run; low is sleep, and must be low while the core rail is absent |
 | CODE1..CODE7 | output | CODEk is high when VRAIL exceeds 1.025 V + (k - 1) x 25 mV; all low in sleep |
