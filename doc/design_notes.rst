@@ -384,6 +384,20 @@ second try, made tt and ss_cold worse. The level that VCM holds during the boost
 by a different amount at each corner (+15 mV at ss_cold, -14 mV at ff_hot for a 3x boost copy), so no fixed boost
 ratio can fit, and the next step is a boost that ends on VCM itself or a VCM buffer.
 
+The third try followed the causes in the bias bench waveforms. At ss_cold the 1 % point was set by VBN, not VCM.
+The boost pull-down doubled the follower current, the follower gate rose to 0.95 V and the 3.8 um mirror feeding it
+went into triode, so VBN sat 5 mV low until the boost ended. Without the pull-down three further causes showed. The
+boost load gates reached VCM through a minimum-length NMOS that is off at mid-rail at ss_cold, so they lagged VCM
+by 30 to 40 mV and the boost held VCM 15 to 20 mV high, which is why no fixed boost ratio fitted every corner. The
+latch of the timer stepped its node through the timer device's gate-drain capacitance and dipped the core by
+0.8 %. The 4 um follower supply switch slewed the VBN reservoir in 17 ns. The pull-down is now removed, the supply
+switch is 12 um, the boost load switch is a 2/0.5 um NMOS, and the timer is a copy of the tail current on VBN that
+discharges a 9 um square MIM, with the boost held by a keeper. Start-up is 20.8 ns at tt, 19.8 ns at ss_cold and
+16.6 ns at ff_hot, and 23.2, 20.9, 14.9 and 21.4 ns at the four crossings (bias bench, schematic, runs of
+2026-12-24 at about 19:40 UTC). The bias takes 0.23 uA asleep at ff_hot instead of 0.12 uA, mostly through the
+longer boost load switch. At ss_cold the 1 % band is crossed at 19.8 ns with the core still 0.5 % high, so the
+margin there is thin.
+
 Drawn array
 ~~~~~~~~~~~
 

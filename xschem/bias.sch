@@ -109,12 +109,12 @@ C {lab_pin.sym} 580 660 0 0 {name=l62 lab=D}
 C {lab_pin.sym} 620 690 0 0 {name=l63 lab=VBN}
 C {lab_pin.sym} 620 660 0 0 {name=l64 lab=AVSS}
 T {follower, slews the reservoir in a few ns} 580 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 660 0 0 {name=M10 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 660 0 0 {name=M10 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l65 lab=AVDD}
 C {lab_pin.sym} 880 660 0 0 {name=l66 lab=ENB}
 C {lab_pin.sym} 920 690 0 0 {name=l67 lab=FD}
 C {lab_pin.sym} 920 660 0 0 {name=l68 lab=AVDD}
-T {l=0.25u for sleep leakage} 880 720 0 0 0.2 0.2 {}
+T {12u slews the reservoir at ss_cold, l=0.25u for sleep leakage} 880 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l69 lab=VBN}
 C {lab_pin.sym} 1180 660 0 0 {name=l70 lab=VBN}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 0 1590 0 0 {name=l111 lab=VCM}
 C {lab_pin.sym} 0 1650 0 0 {name=l112 lab=AVSS}
 T {2 pf, the bottom plates add about 6 pf} -20 1680 0 0 0.2 0.2 {}
 T {wake boost} 0 1820 0 0 0.3 0.3 {}
-T {three more replica halves on vcm and a second follower load on vbn while bst is high} 0 1850 0 0 0.2 0.2 {}
+T {three more replica halves on vcm while bst is high} 0 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1940 0 0 {name=M28 l=0.5u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1910 0 0 {name=l113 lab=AVDD}
 C {lab_pin.sym} -20 1940 0 0 {name=l114 lab=GB}
@@ -198,11 +198,12 @@ C {lab_pin.sym} 320 1910 0 0 {name=l117 lab=AVDD}
 C {lab_pin.sym} 280 1940 0 0 {name=l118 lab=GB}
 C {lab_pin.sym} 320 1970 0 0 {name=l119 lab=VCM}
 C {lab_pin.sym} 320 1940 0 0 {name=l120 lab=AVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1940 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1940 0 0 {name=M44 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1910 0 0 {name=l121 lab=GB}
 C {lab_pin.sym} 580 1940 0 0 {name=l122 lab=BST}
 C {lab_pin.sym} 620 1970 0 0 {name=l123 lab=VCM}
 C {lab_pin.sym} 620 1940 0 0 {name=l124 lab=AVSS}
+T {l=0.5u, a minimum nmos is off at mid-rail at ss_cold and gb lagged vcm by 40 mv} 580 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1940 0 0 {name=M45 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1910 0 0 {name=l125 lab=VCM}
 C {lab_pin.sym} 880 1940 0 0 {name=l126 lab=BSTB}
@@ -223,13 +224,7 @@ C {lab_pin.sym} 1820 1910 0 0 {name=l137 lab=CB}
 C {lab_pin.sym} 1780 1940 0 0 {name=l138 lab=GT}
 C {lab_pin.sym} 1820 1970 0 0 {name=l139 lab=AVSS}
 C {lab_pin.sym} 1820 1940 0 0 {name=l140 lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1940 0 0 {name=M49 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1910 0 0 {name=l141 lab=VBN}
-C {lab_pin.sym} 2080 1940 0 0 {name=l142 lab=GT}
-C {lab_pin.sym} 2120 1970 0 0 {name=l143 lab=AVSS}
-C {lab_pin.sym} 2120 1940 0 0 {name=l144 lab=AVSS}
-T {pulls the vbn overshoot down} 2080 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1940 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1940 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1910 0 0 {name=l145 lab=GT}
 C {lab_pin.sym} 2380 1940 0 0 {name=l146 lab=BST}
 C {lab_pin.sym} 2420 1970 0 0 {name=l147 lab=VBN}
@@ -241,32 +236,32 @@ C {lab_pin.sym} 2680 1940 0 0 {name=l150 lab=BSTB}
 C {lab_pin.sym} 2720 1970 0 0 {name=l151 lab=AVSS}
 C {lab_pin.sym} 2720 1940 0 0 {name=l152 lab=AVSS}
 T {wake timer} 0 2140 0 0 0.3 0.3 {}
-T {bst is high from en until tm, charged from the core, crosses the nor threshold} 0 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2230 0 0 {name=l153 lab=AVDD}
-C {lab_pin.sym} -20 2260 0 0 {name=l154 lab=NP}
-C {lab_pin.sym} 20 2290 0 0 {name=l155 lab=TM}
-C {lab_pin.sym} 20 2260 0 0 {name=l156 lab=AVDD}
-T {a quarter of the core current, 1.9 ua at tt} -20 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2260 0 0 {name=C5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 2230 0 0 {name=l157 lab=TM}
+T {bst is high from en until tmb, discharged by a copy of the tail current, trips the inverter} 0 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 0 {name=l153 lab=TMB}
+C {lab_pin.sym} -20 2260 0 0 {name=l154 lab=VBN}
+C {lab_pin.sym} 20 2290 0 0 {name=l155 lab=AVSS}
+C {lab_pin.sym} 20 2260 0 0 {name=l156 lab=AVSS}
+T {gate on vbn, so the ramp couples into the 6 pf reservoir and not into the core} -20 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2260 0 0 {name=C5 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2230 0 0 {name=l157 lab=TMB}
 C {lab_pin.sym} 300 2290 0 0 {name=l158 lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2260 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2230 0 0 {name=l159 lab=TM}
-C {lab_pin.sym} 580 2260 0 0 {name=l160 lab=ENB}
-C {lab_pin.sym} 620 2290 0 0 {name=l161 lab=AVSS}
-C {lab_pin.sym} 620 2260 0 0 {name=l162 lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2260 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2230 0 0 {name=l163 lab=AVDD}
-C {lab_pin.sym} 880 2260 0 0 {name=l164 lab=ENB}
-C {lab_pin.sym} 920 2290 0 0 {name=l165 lab=TL}
-C {lab_pin.sym} 920 2260 0 0 {name=l166 lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2260 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2230 0 0 {name=l167 lab=TL}
-C {lab_pin.sym} 1180 2260 0 0 {name=l168 lab=BST}
-C {lab_pin.sym} 1220 2290 0 0 {name=l169 lab=TM}
-C {lab_pin.sym} 1220 2260 0 0 {name=l170 lab=AVDD}
-T {latches tm high once bst falls} 1180 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2260 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2230 0 0 {name=l159 lab=AVDD}
+C {lab_pin.sym} 580 2260 0 0 {name=l160 lab=EN}
+C {lab_pin.sym} 620 2290 0 0 {name=l161 lab=TMB}
+C {lab_pin.sym} 620 2260 0 0 {name=l162 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2260 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2230 0 0 {name=l163 lab=BST}
+C {lab_pin.sym} 880 2260 0 0 {name=l164 lab=BSTB}
+C {lab_pin.sym} 920 2290 0 0 {name=l165 lab=TK}
+C {lab_pin.sym} 920 2260 0 0 {name=l166 lab=AVSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2260 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2230 0 0 {name=l167 lab=TK}
+C {lab_pin.sym} 1180 2260 0 0 {name=l168 lab=TM}
+C {lab_pin.sym} 1220 2290 0 0 {name=l169 lab=AVSS}
+C {lab_pin.sym} 1220 2260 0 0 {name=l170 lab=AVSS}
+T {holds bst low once bstb rises, so the edge is sharp} 1180 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2260 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2230 0 0 {name=l171 lab=BST}
 C {lab_pin.sym} 1480 2260 0 0 {name=l172 lab=TM}
@@ -297,6 +292,16 @@ C {lab_pin.sym} 3020 2230 0 0 {name=l191 lab=AVDD}
 C {lab_pin.sym} 2980 2260 0 0 {name=l192 lab=BST}
 C {lab_pin.sym} 3020 2290 0 0 {name=l193 lab=BSTB}
 C {lab_pin.sym} 3020 2260 0 0 {name=l194 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 2260 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 2230 0 0 {name=l215 lab=TM}
+C {lab_pin.sym} 3280 2260 0 0 {name=l216 lab=TMB}
+C {lab_pin.sym} 3320 2290 0 0 {name=l217 lab=AVSS}
+C {lab_pin.sym} 3320 2260 0 0 {name=l218 lab=AVSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2260 0 0 {name=M53 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2230 0 0 {name=l219 lab=AVDD}
+C {lab_pin.sym} 3580 2260 0 0 {name=l220 lab=TMB}
+C {lab_pin.sym} 3620 2290 0 0 {name=l221 lab=TM}
+C {lab_pin.sym} 3620 2260 0 0 {name=l222 lab=AVDD}
 T {sleep clamps} 0 2460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2580 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2550 0 0 {name=l195 lab=AVDD}
