@@ -454,6 +454,14 @@ recovery bench decides every cycle correctly at tt, ss_cold and ff_hot. These ru
 first redraw. The 7.2 kOhm ladder is kept and saves about 0.11 mW at tt. It works where 9.6 kOhm failed because
 the sampling instant now comes at 1.6 ns instead of 2.95 ns, so the taps have 3.5 ns to recover before the strobe.
 
+The preamplifier tails came second. A 6.4 um tail on the same VBN carries 40 uA instead of 50 uA and takes
+0.15 mW off the 14 preamplifiers at tt. The chain's gain from the rail to preamp 2's output at the strobe fell
+from 7.9 to 6.3 at tt, the array kept its codes at every corner (one wrong code at ss_cold, as with 50 uA), the
+recovery bench decided every cycle correctly at ss_cold, and the preamplifier's hysteresis stayed at 0.18 mV
+(array, recovery and preamp benches). The 40 uA tail is kept. With the 7.2 kOhm ladder, the 40 uA tails and the
+latch of the second redraw, the monitor bench reads 1.65 mW at tt (scratch run on the extracted array,
+2026-12-24, 19:39 UTC), still over the 1.5 mW limit.
+
 Memory at the sampling instant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

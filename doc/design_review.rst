@@ -71,7 +71,7 @@ Architecture review
    * - R8
      - Seven sampling capacitors kick the ladder together, leaving tap 1 3.1 mV off at its threshold with 9.6 kOhm.
      - moderate
-     - A 4.8 kOhm ladder.
+     - A 4.8 kOhm ladder (7.2 kOhm since the power work, once the sampling instant had moved earlier).
      - ladder bench (residue at the sampling instant and the strobe); covered in full by the corner work that
        follows.
    * - R9

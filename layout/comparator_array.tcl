@@ -14,7 +14,7 @@ set sizes {
     preamp  XM1  nmos 24   0.5  6
     preamp  XM2  nmos 24   0.5  6
     preamp  XM3  nmos 4    0.13 1
-    preamp  XM4  nmos 8    0.5  2
+    preamp  XM4  nmos 6.4  0.5  2
     preamp  XM5  pmos 8    0.5  2
     preamp  XM6  pmos 8    0.5  2
     preamp  XM7  pmos 5.6  0.5  2

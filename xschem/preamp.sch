@@ -58,12 +58,12 @@ C {lab_pin.sym} 20 250 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=AVSS}
 T {above the tail, so vbn stays static and only cgd couples} 0 150 0 0 0.2 0.2 {}
 T {tail} 300 120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=M4 l=0.5u w=6.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 190 0 0 {name=l29 lab=TAIL}
 C {lab_pin.sym} 280 220 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 320 250 0 0 {name=l31 lab=AVSS}
 C {lab_pin.sym} 320 220 0 0 {name=l32 lab=AVSS}
-T {50 uA from the bias mirror} 300 150 0 0 0.2 0.2 {}
+T {40 uA from the bias mirror, enough gain at the strobe for less power} 300 150 0 0 0.2 0.2 {}
 T {output reset} 600 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 190 0 0 {name=l33 lab=OUTP}
