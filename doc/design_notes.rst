@@ -340,6 +340,25 @@ supply read it as off before the switch was off (the compare switch turns off on
 sample-on gap fell to 80 ps. The sense is now a VWELL-domain NAND whose narrow NMOS makes it trip near the
 switch's own threshold.
 
+The crossings found two more failures. With fast devices at 1.08 V, 105 C and low-resistance passives, the
+compare switch turns off only 43 mV below VWELL, and BOT, EQ and COMPB all draw from VWELL at once, which dips
+62 mV. COMPB crosses the switch's threshold 1.09 ns after the clock, after the sample request has tripped, and
+the two switches overlap by 0.40 ns. With slow devices and low-resistance passives the wake delay fires before
+the gate-delayed power-down begins, so the preamplifiers never power down.
+
+A reworked clock generator was tried for both and for power, and it is not in the design. BOT and EQ came from
+AVDD-domain inverters, SAMPB and COMPB from a two-inverter buffer whose output pair sat on VWELL in place of the
+level shifters, the wake delay's pull-up was enabled only by the short delay and the end delay's only by the
+wake, and the sense and driver devices were trimmed. Clkgen bench power at tt fell from 0.667 to 0.572 mW, against
+0.334 mW for the line loads alone (1.16 pF at 1.2 V and 200 MHz), and every clkgen row held at the three corners
+and the four crossings. Driving BOT from AVDD let it fall to 0 V with AVDD absent, and C_N then followed the
+falling tap until XN reached -0.361 V at ss_cold (sequencing bench). Holding BOT high in sleep from a 14 um
+VWELL-supplied inverter brought that to 0.105 V. But the one-slice recovery bench then read one 5 mV decision
+wrong after a large overdrive at ss_cold, where the previous clock generator gives none. The bottom-plate pulse
+at ss_cold is 91 ps in the reworked generator against 130 ps, which is the likely cause, and this was not
+followed further. Halving the RC stages' weak pull-ups, smaller line buffers and smaller BOT drivers each broke a
+phase row at ss_cold on the way (clkgen bench runs of 2026-12-24).
+
 Well selector with AVDD absent
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

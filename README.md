@@ -94,18 +94,20 @@ for the extracted array).
 
 ## Crossings
 
-`make crossings` runs the block benches once at the crossings of the specification's ranges, on the schematic
-(run on 2026-12-24 on the working tree). Failures there are on the pending list.
+`make crossings` runs the block benches once at the crossings of the specification's ranges, on the schematic.
+The table gives the runs of 2026-12-24: the clock generator, latch and recovery from the first crossing run, the
+bias from its run after the start-up work. Failures are on the pending list.
 
 | crossing | devices, supply, temperature, passives | what the benches showed |
 |---|---|---|
-| ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.52 ns clock to code; recovery 0 errors; bias start-up 31.3 ns, over 25 ns |
-| ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.51 ns; recovery 0 errors; bias 16.6 ns |
-| ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.41 ns; recovery 0 errors; bias 18.5 ns |
-| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.75 ns; recovery 0 errors; bias 40.4 ns, over 25 ns |
+| ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.52 ns clock to code; recovery 0 errors; bias start-up 23.2 ns |
+| ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.51 ns; recovery 0 errors; bias 14.9 ns |
+| ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.41 ns; recovery 0 errors; bias 21.4 ns |
+| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.75 ns; recovery 0 errors; bias 20.9 ns |
 
 The preamplifier's hysteresis stays between 0.10 and 0.14 mV and the ladder's tap error under 0.32 mV at every
-crossing.
+crossing (first crossing run, with the 4.8 kOhm ladder, 50 uA tails and the first latch). The latch, preamp,
+ladder and recovery benches were not run again at the crossings after the latch, ladder and tail changes.
 
 ## Pins
 
