@@ -479,7 +479,8 @@ from 7.9 to 6.3 at tt, the array kept its codes at every corner (one wrong code 
 recovery bench decided every cycle correctly at ss_cold, and the preamplifier's hysteresis stayed at 0.18 mV
 (array, recovery and preamp benches). The 40 uA tail is kept. With the 7.2 kOhm ladder, the 40 uA tails and the
 latch of the second redraw, the monitor bench reads 1.65 mW at tt (scratch run on the extracted array,
-2026-12-24, 19:39 UTC), still over the 1.5 mW limit.
+2026-12-24, 19:39 UTC), still over the 1.5 mW limit. The sign-off run of be1582d (``.ci/run`` on a fresh clone)
+gives the same 1.65 mW.
 
 Memory at the sampling instant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -49,7 +49,7 @@ clkgen`, 2026-12-24).
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone of main on 2026-12-24 (`signoff run` on both configurations), at the
+Figures come from `.ci/run` on a fresh clone of main at be1582d on 2026-12-24 (`signoff run` on both configurations), at the
 three corners of the specification (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). The view is
 named in each row: the whole circuit runs with the extracted comparator array, and the offset rows stay on the
 schematic slices as the specification sets them. Rows not met are on the pending list with their reasons.
@@ -57,57 +57,55 @@ schematic slices as the specification sets them. Rows not met are on the pending
 | row | limit | figure | view | status |
 |---|---|---|---|---|
 | function_typical | 0 wrong codes | 0 at tt | extracted array | met |
-| codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 8 at ss_cold, codes right but later than 0.8 ns | extracted array | pending |
-| overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 4 of 7 at ss_cold, late codes | extracted array | pending |
-| wake_up | 40 ns | 4.7 ns at tt and ff_hot; 265 ns at ss_cold, where later codes are late | extracted array | pending |
-| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.4 to -4.4 mV, mean + 3 sigma from 7.4 to 11.1 mV (20 samples at tt) | schematic | met |
+| codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 3 at ss_cold (comparator 7 at +5 mV just later than 0.8 ns, comparator 1 after cycles at 1.105 V) | extracted array | pending |
+| overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 1 of 7 at ss_cold, a late code | extracted array | pending |
+| wake_up | 40 ns | 9.7 ns at tt and ff_hot; 240 ns at ss_cold, where a later code is late | extracted array | pending |
+| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -8.2 to -3.5 mV, mean + 3 sigma from 7.5 to 11.1 mV (20 samples at tt) | schematic | met |
 | systematic_offset | 1.5 mV | 0.81 mV (comparators from -0.19 to +0.81 mV) at tt | extracted array | met |
-| power | 1.5 mW | 1.91 mW at tt | extracted array | pending |
-| standby | 2 uA at ff_hot | 1.73 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
-| preamp_stability | 0.5 mV | 0.15 mV, worst corner ss_cold | schematic | met |
-| bias_startup | 25 ns | 20.8 ns tt, 19.8 ns ss_cold, 16.6 ns ff_hot (bias bench, 2026-12-24, before the sign-off run) | schematic | met |
+| power | 1.5 mW | 1.65 mW at tt (1.13 mW ss_cold, 2.58 mW ff_hot) | extracted array | pending |
+| standby | 2 uA at ff_hot | 1.88 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
+| preamp_stability | 0.5 mV | 0.18 mV, worst corner ss_cold | schematic | met |
+| bias_startup | 25 ns | 20.6 ns, worst corner tt (16.6 ns ff_hot) | schematic | met |
 | noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | schematic | met |
-| array codes (comparator_array) | 0 wrong codes, every corner | 0 at tt and ff_hot, 2 at ss_cold | extracted array | pending |
+| array codes (comparator_array) | 0 wrong codes, every corner | 0 at tt and ff_hot, 1 at ss_cold | extracted array | pending |
 | model_thresholds, testmode, flow rows | | not built | | pending |
 
 The comparator array is DRC-clean in the kit's KLayout deck, matches its schematic in netgen (427 devices, 29
 ports), and shows no violation of LU.b or the wide-metal spacing in the own measure. Its area is 15781 um2. At
-ss_cold the drawn latch is the slowest part: it takes 748 ps from STROBE to OUT, against 393 ps on the schematic (scratch deck, +-25 mV inputs),
-so CODE arrives 0.77 to 0.92 ns after CLK instead of within 0.8 ns. The same slices on the schematic array gave 0
-wrong codes at tt and ss_cold (monitor bench on the schematic array, a scratch run made before the bias of this
-work).
+ss_cold the drawn latch is the slowest part: it takes 631 ps from STROBE to OUT, against 370 ps on the schematic
+(scratch deck, +-25 mV inputs), so comparator 7 at +5 mV settles 0.79 ns after CLK in the array bench and just
+after 0.8 ns in some cycles of the monitor bench. The one wrong code of the array bench at ss_cold is comparator 1
+reading high 5 mV below its threshold after cycles at +80 mV, the front-end memory of the reset_residue row.
 
 The offset budget per stage, from `make offset-budget` (schematic slices at tt, the kit's mismatch on in one stage
 at a time, three seeds, run of 2026-12-24), is 2.35 mV rms at the rail for preamp 1, 0.81 mV for the latch,
 0.78 mV for preamp 2, 0.10 mV for the ladder and 0.06 mV for the sampler, 2.61 mV root sum of squares. Preamp 1
 dominates (design notes, offset budget).
 
-Other figures from the same run. The preamplifier chain reaches a gain of 7.9 from the rail to the preamp 2 output
-at the strobe at tt (7.0 at ss_cold, 8.7 at ff_hot), and alpha, the share of the rail step that reaches the
-preamplifier input, is 0.58 at tt (noise bench). The latch gives CODE 0.51 ns after CLK at tt, 0.77 ns at ss_cold
-and 0.40 ns at ff_hot for +-2 mV inputs on the schematic, at 18.4 uW. The one-slice recovery bench decides 5 mV
-correctly after 150 mV and 200 mV of the opposite sign at every corner, and the planted fault with the preamp reset
-open is caught there. Power per block at ff_hot is 0.32 mW ladder, 0.19 mW bias, 0.73 mW clock generator and
-1.73 mW array (standby bench). With each supply absent in turn the largest junction forward bias is 0.25 V and the
-largest pin current 1.8 uA (sequencing bench, run on its own at ss_cold and ff_hot after its probes were renamed
-for the extracted array).
+Other figures from the same run. The preamplifier chain reaches a gain of 6.3 from the rail to the preamp 2 output
+at the strobe at tt (5.3 at ss_cold, 7.4 at ff_hot) with its 40 uA tails, and alpha, the share of the rail step
+that reaches the preamplifier input, is 0.58 at tt (noise bench). The latch gives CODE 0.43 to 0.74 ns after CLK
+over the corners for +-2 mV inputs on the schematic, the slowest at ss_cold. The one-slice recovery bench decides
+5 mV correctly after 150 mV and 200 mV of the opposite sign at every corner, and the planted fault with the preamp
+reset open is caught there. With each supply absent in turn the largest junction forward bias is 0.25 V and the
+largest pin current 1.95 uA (sequencing bench at ss_cold and ff_hot). The reset residue is 2.9 mV at tt.
 
 ## Crossings
 
 `make crossings` runs the block benches once at the crossings of the specification's ranges, on the schematic.
-The table gives the runs of 2026-12-24: the clock generator, latch and recovery from the first crossing run, the
-bias from its run after the start-up work. Failures are on the pending list.
+The table gives the runs of 2026-12-24: the clock generator from the first crossing run, the bias from its run
+after the start-up work, and the latch, preamp, ladder and recovery from a run of the tree that `.ci/run` checked.
+Failures are on the pending list.
 
 | crossing | devices, supply, temperature, passives | what the benches showed |
 |---|---|---|
-| ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.52 ns clock to code; recovery 0 errors; bias start-up 23.2 ns |
-| ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.51 ns; recovery 0 errors; bias 14.9 ns |
-| ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.41 ns; recovery 0 errors; bias 21.4 ns |
-| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.75 ns; recovery 0 errors; bias 20.9 ns |
+| ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.49 ns clock to code; recovery 0 errors; bias start-up 23.2 ns |
+| ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.49 ns; recovery 0 errors; bias 14.9 ns |
+| ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.44 ns; recovery 0 errors; bias 21.4 ns |
+| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.72 ns; recovery 0 errors; bias 20.9 ns |
 
-The preamplifier's hysteresis stays between 0.10 and 0.14 mV and the ladder's tap error under 0.32 mV at every
-crossing (first crossing run, with the 4.8 kOhm ladder, 50 uA tails and the first latch). The latch, preamp,
-ladder and recovery benches were not run again at the crossings after the latch, ladder and tail changes.
+The preamplifier's hysteresis stays between 0.11 and 0.16 mV and the ladder's tap error under 0.25 mV at every
+crossing.
 
 ## Pins
 
@@ -173,25 +171,27 @@ on both configurations side by side, prints the pending list and runs `make test
 
 ## Simulation time
 
-Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-24 on a fresh clone, with the two
-configurations side by side on 8 cores. The whole of `.ci/run` took 41 minutes, over the 30 minutes aimed at: the
-whole-circuit benches with the extracted array run about four times longer than on the schematic.
+Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-24 on a fresh clone (be1582d), with
+the whole circuit on seven cores and the drawn array on one, side by side on 8 cores. The whole of `.ci/run` took
+44 minutes, over the 30 minutes aimed at: the whole-circuit benches with the extracted array run about four times
+longer than on the schematic, and the longest single runs set the end.
 
 | bench | runs | seconds per run | what it simulates |
 |---|---|---|---|
-| monitor | tt, ss_cold, ff_hot | 980 to 1040 | whole circuit with the extracted array, 291 ns |
-| systematic | tt | 1115 | whole circuit with the extracted array, 397 ns |
-| standby | ff_hot | 1335 | whole circuit and an instrumented copy, three 150 ns runs asleep and one 80 ns run awake |
-| offset | 20 mismatch samples at tt | 197 | seven schematic slices on the real ladder, bias and clock generator, 92 ns |
-| sequencing | ss_cold, ff_hot | about 360 | whole circuit, 600 ns with each supply absent in turn |
-| array | tt, ss_cold, ff_hot | 430 to 530 | extracted array on the schematic ladder, bias and clock generator |
-| bias | tt, ss_cold, ff_hot | 112 | bias with seven samplers and 14 preamplifiers |
-| recovery | tt, ss_cold, ff_hot | 60 | one slice on the real ladder, bias and clock generator, 101 ns |
-| clkgen | tt, ss_cold, ff_hot | 17 | clock generator with its line loads |
-| preamp | tt, ss_cold, ff_hot | 15 | one preamplifier and its load, 4 us sweep |
-| latch | tt, ss_cold, ff_hot | 11 | latch with its input sources |
-| noise | tt, ss_cold, ff_hot | 3 | operating point, AC and noise of one comparator |
-| fault preamp_reset_open | tt, ss_cold, ff_hot | 65 in all | recovery bench with the patch applied |
+| monitor | tt, ss_cold, ff_hot | 1060 to 1160 | whole circuit with the extracted array, 291 ns |
+| systematic | tt | 1535 | whole circuit with the extracted array, 397 ns |
+| standby | ff_hot | 1490 | whole circuit and an instrumented copy, three 150 ns runs asleep and one 80 ns run awake |
+| offset | 20 mismatch samples at tt | 185 to 230 | seven schematic slices on the real ladder, bias and clock generator, 92 ns |
+| sequencing | ss_cold, ff_hot | 460 to 830 | whole circuit, 600 ns with each supply absent in turn |
+| array | tt, ss_cold, ff_hot | 510 to 1050 | extracted array on the schematic ladder, bias and clock generator |
+| bias | tt, ss_cold, ff_hot | 150 to 160 | bias with seven samplers and 14 preamplifiers |
+| recovery | tt, ss_cold, ff_hot | 70 to 75 | one slice on the real ladder, bias and clock generator, 101 ns |
+| clkgen | tt, ss_cold, ff_hot | 19 to 23 | clock generator with its line loads |
+| preamp | tt, ss_cold, ff_hot | 17 to 19 | one preamplifier and its load, 4 us sweep |
+| latch | tt, ss_cold, ff_hot | 15 to 18 | latch with its input sources |
+| noise | tt, ss_cold, ff_hot | 2 to 6 | operating point, AC and noise of one comparator |
+| fault preamp_reset_open | tt, ss_cold, ff_hot | 72 in all | recovery bench with the patch applied |
 
-Magic draws the array in under 2 s, its extraction takes 8 s, KLayout's DRC 14 s and netgen's LVS 8 s. The
-layout fault (the latch's substrate ties dropped) is caught by the own rule script in 2 s.
+The seconds are from the run folders' file times, so they include ngspice's start and the bench's own output.
+Magic draws the array in under 2 s. In this run the extraction check took 19 s, KLayout's DRC 27 s and netgen's LVS 19 s. The
+layout fault (the latch's substrate ties dropped) is caught by the own rule script in 3 s.
