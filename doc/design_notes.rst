@@ -278,6 +278,10 @@ doubled the monitor bench, so whole-circuit decks start their transient from the
 ``.tran`` card, and their measures are control-block ``meas`` commands. ``eq`` is an
 operator in the control language, so ``v(eq)`` cannot be written with ``wrdata``.
 
+With the bias of the start-up work the standby bench ran past sign-off's default limit of 30 minutes a run on a
+loaded machine and was stopped before its awake run ended. It takes 25 minutes alone and the systematic bench
+26, so the three whole-circuit benches now allow 45 minutes. Shorter benches would be the real mend.
+
 Corner work
 -----------
 

@@ -1,9 +1,6 @@
-"""Offset budget of the comparator slice, stage by stage.
+"""Offset budget of the comparator slice: the offset bench's decks with the kit's mismatch left on in one stage.
 
-Starts from the run folders of the offset bench made by `signoff sim ... offset --samples N` and writes one copy
-of each per stage, in which the kit's mismatch stays on in that stage alone (mm_ok=0 on every other device).
-Each copy runs in its own folder, one ngspice thread a run. A stage's share is the rms over comparators and
-seeds of its thresholds less those of the copy with no mismatch at all, so the latch and preamp 2 are already
+A stage's share is taken against the copy with no mismatch at all, so the latch and preamp 2 come out already
 referred to the rail through the gain in front of them.
 """
 

@@ -72,8 +72,8 @@ schematic slices as the specification sets them. Rows not met are on the pending
 
 The comparator array is DRC-clean in the kit's KLayout deck, matches its schematic in netgen (427 devices, 29
 ports), and shows no violation of LU.b or the wide-metal spacing in the own measure. Its area is 15781 um2. At
-ss_cold the drawn latch is the slowest part: it takes 631 ps from STROBE to OUT, against 370 ps on the schematic
-(scratch deck, +-25 mV inputs), so comparator 7 at +5 mV settles 0.79 ns after CLK in the array bench and just
+ss_cold the drawn latch is the slowest part: extracted, it takes 631 ps from STROBE to OUT, against 370 ps on the
+schematic (scratch deck, +-25 mV inputs), so comparator 7 at +5 mV settles 0.79 ns after CLK in the array bench and just
 after 0.8 ns in some cycles of the monitor bench. The one wrong code of the array bench at ss_cold is comparator 1
 reading high 5 mV below its threshold after cycles at +80 mV, the front-end memory of the reset_residue row.
 
