@@ -45,7 +45,7 @@ clkgen`, 2026-12-24).
 | compare switches on, C_P takes the rail and C_N keeps the tap | 1.90 (2.33, 1.76) |
 | preamplifier reset released, after the clock's falling edge | 3.14 (3.51, 2.95) |
 | next STROBE | 5.09 (5.14, 5.06) |
-| CODE valid | at most 0.8 after CLK rises |
+| CODE valid, 20 fF on each CODE pin | at most 0.8 after CLK rises; exceeded at ss_cold for 5 mV inputs (see codes under Results) |
 
 ## Results
 
@@ -59,7 +59,7 @@ schematic slices as the specification sets them. Rows not met are on the pending
 | function_typical | 0 wrong codes | 0 at tt | extracted array | met |
 | codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 3 at ss_cold (comparator 7 at +5 mV just later than 0.8 ns, comparator 1 after cycles at 1.105 V) | extracted array | pending |
 | overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 1 of 7 at ss_cold, a late code | extracted array | pending |
-| wake_up | 40 ns | 9.7 ns at tt and ff_hot; 240 ns at ss_cold, where a later code is late | extracted array | pending |
+| wake_up | 40 ns | 9.7 ns at tt and ff_hot with the rail held at 1.105 V; 240 ns at ss_cold, where a later code is late. With the rail at 1.080 V the first code after enable is wrong at tt, so the wake-up is longer there | extracted array | pending |
 | offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -8.2 to -3.5 mV, mean + 3 sigma from 7.5 to 11.1 mV (20 samples at tt) | schematic | met |
 | systematic_offset | 1.5 mV | 0.81 mV (comparators from -0.19 to +0.81 mV) at tt | extracted array | met |
 | power | 1.5 mW | 1.65 mW at tt (1.13 mW ss_cold, 2.58 mW ff_hot) | extracted array | pending |
@@ -116,7 +116,7 @@ crossing.
 | VREF | input | 1.2 V reference for the 7.2 kOhm ladder; the thresholds are (40 + k) / 48 of the pin voltage, so VREF must come from a source below 2 ohm (each ohm moves them about 0.15 mV low) |
 | CLK | input | 200 MHz clock, high for 2.5 ns; high is the sample phase, and the falling edge ends the preamplifier reset |
 | EN | input | high to run; low is sleep, and must be low while the core rail is absent |
-| CODE1..CODE7 | output | CODEk is high when VRAIL exceeds 1.025 V + (k - 1) x 25 mV; all low in sleep |
+| CODE1..CODE7 | output | CODEk is high when VRAIL exceeds 1.025 V + (k - 1) x 25 mV; all low in sleep. Valid 0.8 ns after CLK rises with 20 fF on the pin, later at ss_cold for 5 mV inputs |
 
 ## Files
 
