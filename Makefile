@@ -42,7 +42,7 @@ test: netlists
 
 # each block's shortest bench once at the crossings of the specification's ranges
 crossings: netlists
-	signoff sim benches/crossings.toml preamp latch bias clkgen ladder recovery -j 4 --out build/crossings
+	signoff sim benches/crossings.toml preamp latch bias clkgen ladder recovery sleep -j 4 --out build/crossings
 
 # offset per stage at tt: the offset bench's own decks, with the kit's mismatch on in one stage at a time
 BUDGET_DIR := build/budget
