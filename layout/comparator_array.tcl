@@ -54,6 +54,7 @@ set sizes {
     latch   XM31 pmos 0.3  0.13 1
     latch   XM32 nmos 0.3  0.13 1
     latch   XM33 pmos 0.5  0.13 1
+    latch   XM34 nmos 0.3  0.13 1
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -576,7 +577,11 @@ proc latch_gate_track {net x type routes levels} {
         OP {if {$x < $::centre} {return [dict get $levels back]}}
         ON {if {$x > $::centre} {return [dict get $levels back]}}
         OUT - QB {return [dict get $levels out]}
-        EN {return [dict get $levels ${type}_enable]}
+        EN {
+            # the keeper's foot XM34 stands under the OUT pad track, so its gate climbs to the P-side one
+            if {$type eq "nmos" && $x > $::latch_out - 1.0} {return [dict get $levels pmos_enable]}
+            return [dict get $levels ${type}_enable]
+        }
     }
     return [lindex [dict get $routes $net] 2]
 }
@@ -731,7 +736,7 @@ proc latch {} {
         XM14                14.8          {AVSS OP}              {DP} \
         XM12                16.0          {OP AVSS}              {ON} \
         {XM18 XM19 XM28 XM27} 18.45       {SB S1 AVSS Q1 QB}     {OP EN EN OP} \
-        XM32                21.35         {QB AVSS}              {OUT} \
+        {XM32 XM34}         21.605        {QB Q2 AVSS}           {OUT EN} \
         XM15                [mirror 14.8] {ON AVSS}              {DN} \
         XM13                [mirror 16.0] {AVSS ON}              {OP} \
         {XM25 XM23 XM22}    [mirror 18.195] {OUT AVSS R1 RB}     {ON EN ON} \
@@ -777,6 +782,10 @@ proc latch {} {
                 sdrail $row $j $floor
             } elseif {[dict exists $routes $net]} {
                 dict lappend points $net,$below [sd $row $j $below]
+            } elseif {[dict get $row w] < 0.5} {
+                # the inner stripe of a narrow row is short of the Metal1 area
+                set row_centre [dict get $row y]
+                vwire m1 [lindex [dict get $row columns] $j] $row_centre [expr {$row_centre - 0.45}] 0.26
             }
         }
         foreach net $gate_nets xg [dict get $row gates] k [lsearch -all $gate_nets *] {

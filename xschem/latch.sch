@@ -145,6 +145,7 @@ T {output latch} 3600 -420 0 0 0.3 0.3 {}
 T {on resets out in one gate, op sets it through sb in two} 3600 -390 0 0 0.2 0.2 {}
 T {m24 and m26 drive 20 ff and the drawn out and qb lines, about 7 ff each} 3600 470 0 0 0.2 0.2 {}
 T {minimum keepers, en low holds qb high and out low} 3600 500 0 0 0.2 0.2 {}
+T {m34 opens the nmos keeper in sleep, so m33 resets qb without a fight at any corner} 3600 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -250 0 0 {name=M24 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -280 0 0 {name=l93 lab=AVDD}
 C {lab_pin.sym} 3580 -250 0 0 {name=l94 lab=SB}
@@ -188,10 +189,15 @@ C {lab_pin.sym} 4220 0 0 0 {name=l124 lab=AVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 250 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 220 0 0 {name=l125 lab=QB}
 C {lab_pin.sym} 3580 250 0 0 {name=l126 lab=OUT}
-C {lab_pin.sym} 3620 280 0 0 {name=l127 lab=AVSS}
+C {lab_pin.sym} 3620 280 0 0 {name=l127 lab=Q2}
 C {lab_pin.sym} 3620 250 0 0 {name=l128 lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 250 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 220 0 0 {name=l129 lab=AVDD}
 C {lab_pin.sym} 3780 250 0 0 {name=l130 lab=EN}
 C {lab_pin.sym} 3820 280 0 0 {name=l131 lab=QB}
 C {lab_pin.sym} 3820 250 0 0 {name=l132 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 250 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 220 0 0 {name=l133 lab=Q2}
+C {lab_pin.sym} 3980 250 0 0 {name=l134 lab=EN}
+C {lab_pin.sym} 4020 280 0 0 {name=l135 lab=AVSS}
+C {lab_pin.sym} 4020 250 0 0 {name=l136 lab=AVSS}
