@@ -201,6 +201,11 @@ clock source edge at 0 ns. Each repair below lists the bench or run that covers 
      - serious
      - The fault is aimed at a one-slice schematic bench: 150 mV and 200 mV, then 5 mV of the opposite sign.
      - recovery bench at the three corners (own row slice_recovery); the fault preamp_reset_open.
+   * - C10
+     - Enable falling with every code high left the codes high at ss_cold, 370 uA: M33 fought the keeper M32.
+     - serious
+     - M34, driven by enable, opens the keeper's source in sleep.
+     - sleep bench (own rows sleep_entry_codes and sleep_entry_current).
 
 Review of the plan for the corners, the drawn array and the model
 -----------------------------------------------------------------
