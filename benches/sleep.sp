@@ -5,33 +5,35 @@ sleep entered from a run with every code high: codes after the entry and the set
 * rail 25 mV above the top threshold, so every code is high while running
 vrailset rail_set 0 dc 1.2
 
-* enable rises at 21 ns. It falls first 0.5 ns after a clock rise (STROBE high), then, after 100 ns of
-* sleep and a second wake-up, 3.0 ns after one (STROBE low). The control block below uses the same times
+* enable rises at 21 ns. It falls first 0.5 ns after a clock rise (STROBE high) for 100 ns of sleep,
+* then, after a second wake-up, 3.0 ns after one (STROBE low) for 2.4 us. The control block uses the
+* same times
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd} 65.5n {vdd} 65.55n 0 165.5n 0 165.55n {vdd} 213n {vdd} 213.05n 0)
 
 .save v(clk) v(en) v(avdd_s) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-.save i(vavdd) i(vvref) i(vsrail) v(strobe_phase)
-bstrobe strobe_phase 0 v = 'v(xdut.strobe)'
+.save i(vavdd) i(vvref) i(vsrail)
 
 .control
 * started from all nodes at zero, as in the monitor bench, because the sleeping operating point
-* fails at ss_cold
-tran 10p 313.025n 0 100p uic
+* fails at ss_cold. The second sleep is long because the floating bottom plates leak to ground over
+* about 2 us at ff_hot, and until then each C_N draws current from its tap
+tran 10p 2613.025n 0 1n uic
 let half = v(avdd_s)[0] / 2
 let avdd = -i(vavdd) * 1e6
 let vref = -i(vvref) * 1e6
 let rail = i(vsrail) * 1e6
 
 * every code must be high before each entry, or the bench has not set up its case; codes are read
-* 10 ns after the entry and at the end of the sleep, and the current over its last 20 ns
+* 10 ns after each entry and at the end of each sleep
+compose falls values 65.525n 213.025n
+compose ends values 165n 2612.5n
 let running_low = 0
 let codes_high = 0
-let current_ua = 0
-foreach fall 65.525n 213.025n
-  let before = $fall - 0.6n
-  let early = $fall + 10n
-  let late = $fall + 99n
-  let from = late - 20n
+let k = 0
+while k < 2
+  let before = falls[k] - 0.6n
+  let early = falls[k] + 10n
+  let late = ends[k]
   foreach code v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
     meas tran level_before find $code at=$&before
     meas tran level_early find $code at=$&early
@@ -43,23 +45,36 @@ foreach fall 65.525n 213.025n
       let codes_high = codes_high + 1
     end
   end
-
-  * every source by its magnitude, as in the standby bench
-  meas tran avdd_ua avg avdd from=$&from to=$&late
-  meas tran vref_ua avg vref from=$&from to=$&late
-  meas tran rail_ua avg rail from=$&from to=$&late
-  let total = abs(avdd_ua) + abs(vref_ua) + abs(rail_ua)
-  echo "entry at $fall: avdd $&avdd_ua uA, vref $&vref_ua uA, rail $&rail_ua uA"
-  if total > current_ua
-    let current_ua = total
-  end
+  let k = k + 1
 end
+
+* current over the last 20 ns of the short sleep, and over the last two 100 ns of the long one, every
+* source by its magnitude as in the standby bench
+meas tran avdd_short avg avdd from=145n to=165n
+meas tran vref_short avg vref from=145n to=165n
+meas tran rail_short avg rail from=145n to=165n
+meas tran avdd_before avg avdd from=2412.5n to=2512.5n
+meas tran vref_before avg vref from=2412.5n to=2512.5n
+meas tran rail_before avg rail from=2412.5n to=2512.5n
+meas tran avdd_last avg avdd from=2512.5n to=2612.5n
+meas tran vref_last avg vref from=2512.5n to=2612.5n
+meas tran rail_last avg rail from=2512.5n to=2612.5n
+let short_ua = abs(avdd_short) + abs(vref_short) + abs(rail_short)
+let before_ua = abs(avdd_before) + abs(vref_before) + abs(rail_before)
+let current_ua = abs(avdd_last) + abs(vref_last) + abs(rail_last)
+echo "short_sleep_ua = $&short_ua"
 
 if running_low > 0
   echo "sleep bench: $&running_low codes low before an entry, so the case is not set up"
 else
   echo "codes_high = $&codes_high"
 end
-echo "current_ua = $&current_ua"
+
+* a current still moving by more than 50 nA over 100 ns has not settled
+if abs(current_ua - before_ua) > 0.05
+  echo "sleep bench: current $&before_ua uA then $&current_ua uA, not settled"
+else
+  echo "current_ua = $&current_ua"
+end
 .endc
 .end
