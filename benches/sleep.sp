@@ -1,9 +1,69 @@
 sleep entered from a run with every code high: codes after the entry and the settled current
 
-.include harness.spice
+.include ../spice/slice.spice
+.include ../spice/slice_loaded.spice
+.include drivers.spice
+
+* the whole circuit on schematic slices with estimated wires, because the 2.4 us sleep below takes about
+* 35 minutes with the extracted array; supplies, rail and reference as in the whole-circuit fixture
+vavdd avdd_s 0 {vdd}
+ravdd avdd_s avdd 1
+vavss avss 0 0
+vvref vref_s 0 {vref}
+rvref vref_s vref 2
 
 * rail 25 mV above the top threshold, so every code is high while running
 vrailset rail_set 0 dc 1.2
+rrail rail_set rail 2
+xcrail rail avss cparasitic C=100p
+vsrail rail vrail 0
+
+vdrv drv 0 {vdd}
+vclk clk_set 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+xclkdrv clk_set clk drv avss bench_driver
+xendrv en_set en drv avss bench_driver
+
+xladder vref en tap1 tap2 tap3 tap4 tap5 tap6 tap7 avss ladder
+xbias en vbn vcm avdd avss bias
+xclkgen clk en vrail vref strobe pdb rst rstb bot eq sampb compb vwell avdd avss clkgen
+xslice1 vrail tap1 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code1 avdd avss slice_loaded
+xslice2 vrail tap2 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code2 avdd avss slice_loaded
+xslice3 vrail tap3 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code3 avdd avss slice_loaded
+xslice4 vrail tap4 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code4 avdd avss slice_loaded
+xslice5 vrail tap5 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code5 avdd avss slice_loaded
+xslice6 vrail tap6 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code6 avdd avss slice_loaded
+xslice7 vrail tap7 vcm vbn vwell sampb compb bot eq pdb rst rstb strobe en code7 avdd avss slice_loaded
+
+* wires of the top level and the array, estimated as in the offset bench
+xwvrail vrail avss cparasitic C=30f
+xwvref vref avss cparasitic C=30f
+xwtap1 tap1 avss cparasitic C=20f
+xwtap2 tap2 avss cparasitic C=20f
+xwtap3 tap3 avss cparasitic C=20f
+xwtap4 tap4 avss cparasitic C=20f
+xwtap5 tap5 avss cparasitic C=20f
+xwtap6 tap6 avss cparasitic C=20f
+xwtap7 tap7 avss cparasitic C=20f
+xwvbn vbn avss cparasitic C=60f
+xwvcm vcm avss cparasitic C=60f
+xwsampb sampb avss cparasitic C=50f
+xwcompb compb avss cparasitic C=50f
+xwbot bot avss cparasitic C=50f
+xweq eq avss cparasitic C=50f
+xwpdb pdb avss cparasitic C=50f
+xwrst rst avss cparasitic C=50f
+xwrstb rstb avss cparasitic C=50f
+xwstrobe strobe avss cparasitic C=50f
+xwvwell vwell avss cparasitic C=40f
+
+* code pins into the next logic
+xload1 code1 avss cparasitic C=20f
+xload2 code2 avss cparasitic C=20f
+xload3 code3 avss cparasitic C=20f
+xload4 code4 avss cparasitic C=20f
+xload5 code5 avss cparasitic C=20f
+xload6 code6 avss cparasitic C=20f
+xload7 code7 avss cparasitic C=20f
 
 * enable rises at 21 ns. It falls first 0.5 ns after a clock rise (STROBE high) for 100 ns of sleep,
 * then, after a second wake-up, 3.0 ns after one (STROBE low) for 2.4 us. The control block uses the
