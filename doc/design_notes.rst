@@ -280,7 +280,13 @@ operator in the control language, so ``v(eq)`` cannot be written with ``wrdata``
 
 With the bias of the start-up work the standby bench ran past sign-off's default limit of 30 minutes a run on a
 loaded machine and was stopped before its awake run ended. It takes 25 minutes alone and the systematic bench
-26, so the three whole-circuit benches now allow 45 minutes. Shorter benches would be the real mend.
+26, so the three whole-circuit benches were allowed 45 minutes. With the sleep bench running beside them they took
+22 to 37 minutes (run of 2026-12-25), so they now allow 60. Shorter benches would be the real mend.
+
+``.ci/run`` takes its job count from ``nproc``: the drawn array's configuration gets one core and the whole
+circuit's the rest. On 8 cores it took 60 minutes (run of 2026-12-25 on a fresh clone of 23d468a). Its time on
+two cores (``taskset -c 0,1``) has not been measured. Its single-threaded runs add up to about 390 minutes on the
+loaded 8-core machine, so on two cores it would take well over the 120 minutes allowed for a CI run.
 
 Corner work
 -----------

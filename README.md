@@ -49,10 +49,10 @@ clkgen`, 2026-12-24).
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone of main at be1582d on 2026-12-24 (`signoff run` on both configurations), at the
+Figures come from `.ci/run` on a fresh clone of main at 23d468a on 2026-12-25 (`signoff run` on both configurations), at the
 three corners of the specification (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). The view is
 named in each row: the whole circuit runs with the extracted comparator array, and the offset rows stay on the
-schematic slices as the specification sets them. Rows not met are on the pending list with their reasons.
+schematic slices as the specification sets them. Rows marked own are the project's rows from the design review. Rows not met are on the pending list with their reasons.
 
 | row | limit | figure | view | status |
 |---|---|---|---|---|
@@ -60,20 +60,22 @@ schematic slices as the specification sets them. Rows not met are on the pending
 | codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 3 at ss_cold (comparator 7 at +5 mV just later than 0.8 ns, comparator 1 after cycles at 1.105 V) | extracted array | pending |
 | overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 1 of 7 at ss_cold, a late code | extracted array | pending |
 | wake_up | 40 ns | 9.7 ns at tt and ff_hot with the rail held at 1.105 V; 240 ns at ss_cold, where a later code is late. With the rail at 1.080 V the first code after enable is wrong at tt, so the wake-up is longer there | extracted array | pending |
-| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -8.2 to -3.5 mV, mean + 3 sigma from 7.5 to 11.1 mV (20 samples at tt) | schematic | met |
+| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.8 to -4.9 mV, mean + 3 sigma from 7.3 to 11.1 mV (20 samples at tt) | schematic | met |
 | systematic_offset | 1.5 mV | 0.81 mV (comparators from -0.19 to +0.81 mV) at tt | extracted array | met |
 | power | 1.5 mW | 1.65 mW at tt (1.13 mW ss_cold, 2.58 mW ff_hot) | extracted array | pending |
-| standby | 2 uA at ff_hot | 1.88 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
+| standby | 2 uA at ff_hot | 1.87 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
+| sleep_entry_codes (own) | 0 codes high | 0 at every corner, with STROBE high or low as enable falls | schematic slices | met |
+| sleep_entry_current (own) | 2 uA, settled | 1.80 uA at ff_hot, 0.06 uA at tt, 0.03 uA at ss_cold, 2.4 us after the entry | schematic slices | met |
 | preamp_stability | 0.5 mV | 0.18 mV, worst corner ss_cold | schematic | met |
 | bias_startup | 25 ns | 20.6 ns, worst corner tt (16.6 ns ff_hot) | schematic | met |
 | noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | schematic | met |
 | array codes (comparator_array) | 0 wrong codes, every corner | 0 at tt and ff_hot, 1 at ss_cold | extracted array | pending |
 | model_thresholds, testmode, flow rows | | not built | | pending |
 
-The comparator array is DRC-clean in the kit's KLayout deck, matches its schematic in netgen (427 devices, 29
+The comparator array is DRC-clean in the kit's KLayout deck, matches its schematic in netgen (463 devices, 29
 ports), and shows no violation of LU.b or the wide-metal spacing in the own measure. Its area is 15781 um2. At
 ss_cold the drawn latch is the slowest part: extracted, it takes 631 ps from STROBE to OUT, against 370 ps on the
-schematic (scratch deck, +-25 mV inputs), so comparator 7 at +5 mV settles 0.79 ns after CLK in the array bench and just
+schematic (scratch deck of 2026-12-24, +-25 mV inputs), so comparator 7 at +5 mV settles 0.79 ns after CLK in the array bench and just
 after 0.8 ns in some cycles of the monitor bench. The one wrong code of the array bench at ss_cold is comparator 1
 reading high 5 mV below its threshold after cycles at +80 mV, the front-end memory of the reset_residue row.
 
@@ -84,25 +86,31 @@ dominates (design notes, offset budget).
 
 Other figures from the same run. The preamplifier chain reaches a gain of 6.3 from the rail to the preamp 2 output
 at the strobe at tt (5.3 at ss_cold, 7.4 at ff_hot) with its 40 uA tails, and alpha, the share of the rail step
-that reaches the preamplifier input, is 0.58 at tt (noise bench). The latch gives CODE 0.43 to 0.74 ns after CLK
+that reaches the preamplifier input, is 0.59 at tt (noise bench). The latch gives CODE 0.43 to 0.74 ns after CLK
 over the corners for +-2 mV inputs on the schematic, the slowest at ss_cold. The one-slice recovery bench decides
 5 mV correctly after 150 mV and 200 mV of the opposite sign at every corner, and the planted fault with the preamp
 reset open is caught there. With each supply absent in turn the largest junction forward bias is 0.25 V and the
 largest pin current 1.95 uA (sequencing bench at ss_cold and ff_hot). The reset residue is 2.9 mV at tt.
+
+Sleep entered from a run with every code high leaves every code low 10 ns after enable falls, with STROBE high
+or low at the entry (sleep bench). The current then settles slowly at ff_hot. The bottom plates float in sleep
+and leak to ground over about 2 us, and until then each C_N draws current from its tap, so the monitor takes
+3.3 uA 100 ns after an entry at ff_hot (0.50 uA at tt, 0.98 uA at ss_cold) before it settles at 1.80 uA.
 
 ## Crossings
 
 `make crossings` runs the block benches once at the crossings of the specification's ranges, on the schematic.
 The table gives the runs of 2026-12-24: the clock generator from the first crossing run, the bias from its run
 after the start-up work, and the latch, preamp, ladder and recovery from a run of the tree that `.ci/run` checked.
-Failures are on the pending list.
+The sleep bench was run at ss_cold_passives_bcs alone, on 2026-12-25 with the tree of 23d468a. Failures are on
+the pending list.
 
 | crossing | devices, supply, temperature, passives | what the benches showed |
 |---|---|---|
 | ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.49 ns clock to code; recovery 0 errors; bias start-up 23.2 ns |
 | ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.49 ns; recovery 0 errors; bias 14.9 ns |
 | ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.44 ns; recovery 0 errors; bias 21.4 ns |
-| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.72 ns; recovery 0 errors; bias 20.9 ns |
+| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.72 ns; recovery 0 errors; bias 20.9 ns; after sleep entry with every code high, 0 codes high and 0.03 uA settled |
 
 The preamplifier's hysteresis stays between 0.11 and 0.16 mV and the ladder's tap error under 0.25 mV at every
 crossing.
@@ -139,7 +147,7 @@ from device lists by short scripts, which were not kept. They are maintained as 
 ![comparator array](doc/comparator_array_layout.png)
 
 The seven slices are drawn by `layout/comparator_array.tcl` in Magic from kit devices and abut at a 26.6 um pitch,
-191.8 um by 81.9 um in all, with a grounded minimum-width poly line along each end of the array. Each preamplifier
+191.8 um by 82.3 um in all, with a grounded minimum-width poly line along each end of the array. Each preamplifier
 pair and the latch input pair are common-centroid with dummies, and C_P and C_N sit side by side with the same
 surroundings. The script checks its device table against the schematic netlists and stops on any difference.
 `signoff/comparator_array.toml` judges DRC (the kit's KLayout deck), LVS (netgen) and the codes of the extracted
@@ -171,27 +179,30 @@ on both configurations side by side, prints the pending list and runs `make test
 
 ## Simulation time
 
-Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-24 on a fresh clone (be1582d), with
+Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-25 on a fresh clone (23d468a), with
 the whole circuit on seven cores and the drawn array on one, side by side on 8 cores. The whole of `.ci/run` took
-44 minutes, over the 30 minutes aimed at: the whole-circuit benches with the extracted array run about four times
-longer than on the schematic, and the longest single runs set the end.
+60 minutes, over the 30 minutes aimed at: the whole-circuit benches with the extracted array run about four times
+longer than on the schematic, and the longest single runs set the end. Its time on two cores has not been
+measured; the runs below add up to about 390 minutes of single-threaded runs, so there it would exceed the
+120 minutes of a CI run.
 
 | bench | runs | seconds per run | what it simulates |
 |---|---|---|---|
-| monitor | tt, ss_cold, ff_hot | 1060 to 1160 | whole circuit with the extracted array, 291 ns |
-| systematic | tt | 1535 | whole circuit with the extracted array, 397 ns |
-| standby | ff_hot | 1490 | whole circuit and an instrumented copy, three 150 ns runs asleep and one 80 ns run awake |
-| offset | 20 mismatch samples at tt | 185 to 230 | seven schematic slices on the real ladder, bias and clock generator, 92 ns |
-| sequencing | ss_cold, ff_hot | 460 to 830 | whole circuit, 600 ns with each supply absent in turn |
-| array | tt, ss_cold, ff_hot | 510 to 1050 | extracted array on the schematic ladder, bias and clock generator |
-| bias | tt, ss_cold, ff_hot | 150 to 160 | bias with seven samplers and 14 preamplifiers |
-| recovery | tt, ss_cold, ff_hot | 70 to 75 | one slice on the real ladder, bias and clock generator, 101 ns |
-| clkgen | tt, ss_cold, ff_hot | 19 to 23 | clock generator with its line loads |
-| preamp | tt, ss_cold, ff_hot | 17 to 19 | one preamplifier and its load, 4 us sweep |
-| latch | tt, ss_cold, ff_hot | 15 to 18 | latch with its input sources |
-| noise | tt, ss_cold, ff_hot | 2 to 6 | operating point, AC and noise of one comparator |
-| fault preamp_reset_open | tt, ss_cold, ff_hot | 72 in all | recovery bench with the patch applied |
+| monitor | tt, ss_cold, ff_hot | 1330 to 1410 | whole circuit with the extracted array, 291 ns |
+| systematic | tt | 2010 | whole circuit with the extracted array, 397 ns |
+| standby | ff_hot | 2200 | whole circuit and an instrumented copy, three 150 ns runs asleep and one 80 ns run awake |
+| sleep | tt, ss_cold, ff_hot | 1270 to 1340 | whole circuit on seven schematic slices, 2.6 us with two sleep entries |
+| offset | 20 mismatch samples at tt | 200 to 560 | seven schematic slices on the real ladder, bias and clock generator, 92 ns |
+| sequencing | ss_cold, ff_hot | 630 to 700 | whole circuit, 600 ns with each supply absent in turn |
+| array | tt, ss_cold, ff_hot | 560 to 1330 | extracted array on the schematic ladder, bias and clock generator |
+| bias | tt, ss_cold, ff_hot | 200 to 220 | bias with seven samplers and 14 preamplifiers |
+| recovery | tt, ss_cold, ff_hot | 80 to 105 | one slice on the real ladder, bias and clock generator, 101 ns |
+| clkgen | tt, ss_cold, ff_hot | 32 to 36 | clock generator with its line loads |
+| preamp | tt, ss_cold, ff_hot | 21 to 25 | one preamplifier and its load, 4 us sweep |
+| latch | tt, ss_cold, ff_hot | 18 to 20 | latch with its input sources |
+| noise | tt, ss_cold, ff_hot | 3 to 4 | operating point, AC and noise of one comparator |
+| fault preamp_reset_open | tt, ss_cold, ff_hot | 102 in all | recovery bench with the patch applied |
 
 The seconds are from the run folders' file times, so they include ngspice's start and the bench's own output.
-Magic draws the array in under 2 s. In this run the extraction check took 19 s, KLayout's DRC 27 s and netgen's LVS 19 s. The
-layout fault (the latch's substrate ties dropped) is caught by the own rule script in 3 s.
+Magic draws the array in under 2 s. In this run the extraction check took 4 s and netgen's LVS 5 s, and the layout
+fault (the latch's substrate ties dropped) was caught by the own rule script in 2 s.
