@@ -516,12 +516,13 @@ in each slice of the drawn array, so they are not yet in the design, and the res
 Sleep entry with the codes high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With every code high, enable falling left all seven codes high at ss_cold and the monitor drew 370 uA, with
-STROBE high or low at the entry (sleep bench, extracted array and schematic alike). The output latch had one sleep
-reset, and it was ratioed. The 0.5 um enable PMOS M33 pulled QB up against the 0.3 um keeper NMOS M32, which holds
-QB low while OUT is high. With slow devices at 1.08 V and 0 C the NMOS won, QB stopped near 0.46 V, below the
-switching point of the OUT inverter, and each latch carried about 53 uA through M33 and M32 (a scratch copy of
-the latch bench with a high code at the entry). At tt and ff_hot M33 won and the codes fell. The standby bench starts asleep from the operating point, where the latch settles in its
+With every code high, enable falling left all seven codes high at ss_cold and the monitor drew 370 uA, with STROBE
+high or low at the entry (first version of the sleep bench, with 100 ns sleeps, on the extracted array and on the
+schematic alike). The output latch had one sleep reset, and it was ratioed. The 0.5 um enable PMOS M33 pulled QB
+up against the 0.3 um keeper NMOS M32, which holds QB low while OUT is high. With slow devices at 1.08 V and 0 C
+the NMOS won, QB stopped near 0.46 V, below the switching point of the OUT inverter, and each latch carried about
+53 uA through M33 and M32 (a scratch copy of the latch bench with a high code at the entry). At tt and ff_hot M33
+won and the codes fell. The standby bench starts asleep from the operating point, where the latch settles in its
 reset state, and the latch bench entered sleep after a low code, so neither bench could show it.
 
 A 0.3 um NMOS M34 driven by enable now sits in series with the keeper's source, so in sleep QB has no path to AVSS
@@ -531,9 +532,11 @@ enable track because the OUT pad track runs over it. After the change no code is
 ss_cold and the monitor draws 0.96 uA at the end of a 100 ns sleep (scratch run of the sleep bench with 100 ns
 sleeps, extracted array).
 
-The current after an entry at ff_hot settles slowly. The bottom plates XP and XN float in sleep with the charge
-of the last cycle and leak to ground, C_P's in about 0.5 us and C_N's in about 2 us. While XN falls, C_N's top
-plate is held on its tap, so the taps draw about 0.8 uA from VREF. The whole circuit drew 3.3 uA 100 ns after the
-entry, 2.6 uA after 1 us and 1.80 uA after 2 us, the same as the 1.81 uA found when the sleep starts from the
-operating point at the same rail (scratch runs on the schematic, ff_hot, rail 1.2 V). The bench's second sleep
-therefore lasts 2.4 us, and its current is taken over the last 100 ns.
+The current after an entry at ff_hot settles slowly. The bottom plates XP and XN float in sleep with the charge of
+the last cycle and leak to ground, C_P's in about 0.5 us and C_N's in about 2 us. While XN falls, C_N's top plate
+is held on its tap, so the taps draw about 0.8 uA from VREF. The whole circuit drew 3.3 uA 100 ns after the entry,
+2.6 uA after 1 us and 1.80 uA after 2 us, the same as the 1.81 uA found when the sleep starts from the operating
+point at the same rail (scratch runs on the schematic, ff_hot, rail 1.2 V). The bench's second sleep therefore
+lasts 2.4 us, and its current is taken over the last 100 ns. With the extracted array that run took 35 minutes at
+ff_hot and read no code high and 1.78 uA, so the bench builds the circuit from schematic slices with estimated
+wires, where it reads 1.80 uA (sign-off run of 2026-12-25).
