@@ -5,23 +5,11 @@ sleep entered from a run with every code high: codes after the entry and the set
 .include drivers.spice
 
 * the whole circuit on schematic slices with estimated wires, because the 2.4 us sleep below takes about
-* 35 minutes with the extracted array; supplies, rail and reference as in the whole-circuit fixture
-vavdd avdd_s 0 {vdd}
-ravdd avdd_s avdd 1
-vavss avss 0 0
-vvref vref_s 0 {vref}
-rvref vref_s vref 2
+* 35 minutes with the extracted array
+.include feeds.spice
 
 * rail 25 mV above the top threshold, so every code is high while running
 vrailset rail_set 0 dc 1.2
-rrail rail_set rail 2
-xcrail rail avss cparasitic C=100p
-vsrail rail vrail 0
-
-vdrv drv 0 {vdd}
-vclk clk_set 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
-xclkdrv clk_set clk drv avss bench_driver
-xendrv en_set en drv avss bench_driver
 
 xladder vref en tap1 tap2 tap3 tap4 tap5 tap6 tap7 avss ladder
 xbias en vbn vcm avdd avss bias
@@ -55,15 +43,6 @@ xwrst rst avss cparasitic C=50f
 xwrstb rstb avss cparasitic C=50f
 xwstrobe strobe avss cparasitic C=50f
 xwvwell vwell avss cparasitic C=40f
-
-* code pins into the next logic
-xload1 code1 avss cparasitic C=20f
-xload2 code2 avss cparasitic C=20f
-xload3 code3 avss cparasitic C=20f
-xload4 code4 avss cparasitic C=20f
-xload5 code5 avss cparasitic C=20f
-xload6 code6 avss cparasitic C=20f
-xload7 code7 avss cparasitic C=20f
 
 * enable rises at 21 ns. It falls first 0.5 ns after a clock rise (STROBE high) for 100 ns of sleep,
 * then, after a second wake-up, 3.0 ns after one (STROBE low) for 2.4 us. The control block uses the
