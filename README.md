@@ -93,7 +93,7 @@ reset open is caught there. With each supply absent in turn the largest junction
 largest pin current 1.95 uA (sequencing bench at ss_cold and ff_hot). The reset residue is 2.9 mV at tt.
 
 Sleep entered from a run with every code high leaves every code low 10 ns after enable falls, with STROBE high
-or low at the entry (sleep bench). The current then settles slowly at ff_hot. The bottom plates float in sleep
+or low at the entry (sleep bench on schematic slices, same run). The current then settles slowly at ff_hot. The bottom plates float in sleep
 and leak to ground over about 2 us, and until then each C_N draws current from its tap, so the monitor takes
 3.3 uA 100 ns after an entry at ff_hot (0.50 uA at tt, 0.98 uA at ss_cold) before it settles at 1.80 uA.
 
