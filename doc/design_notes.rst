@@ -528,9 +528,10 @@ reset state, and the latch bench entered sleep after a low code, so neither benc
 A 0.3 um NMOS M34 driven by enable now sits in series with the keeper's source, so in sleep QB has no path to AVSS
 and M33 pulls it to AVDD whatever the corner. It only halves the keeper's strength while running, which eases the
 reset of QB through M26. In the drawn latch M32 and M34 share one diffusion, and M34's gate climbs to the P-side
-enable track because the OUT pad track runs over it. After the change no code is high 10 ns after either entry at
-ss_cold and the monitor draws 0.96 uA at the end of a 100 ns sleep (scratch run of the sleep bench with 100 ns
-sleeps, extracted array).
+enable track because the OUT pad track runs over it. The first draw left the stripe between the two devices short
+of the Metal1 minimum area (M1.d in KLayout, once in each slice), so the script now lengthens the inner stripe of
+a narrow row. After the change no code is high 10 ns after either entry at ss_cold and the monitor draws 0.96 uA
+at the end of a 100 ns sleep (scratch run of the sleep bench with 100 ns sleeps, extracted array).
 
 The current after an entry at ff_hot settles slowly. The bottom plates XP and XN float in sleep with the charge of
 the last cycle and leak to ground, C_P's in about 0.5 us and C_N's in about 2 us. While XN falls, C_N's top plate
