@@ -284,9 +284,11 @@ loaded machine and was stopped before its awake run ended. It takes 25 minutes a
 22 to 37 minutes (run of 2026-12-25), so they now allow 60. Shorter benches would be the real mend.
 
 ``.ci/run`` takes its job count from ``nproc``: the drawn array's configuration gets one core and the whole
-circuit's the rest. On 8 cores it took 60 minutes (run of 2026-12-25 on a fresh clone of 23d468a). Its time on
-two cores (``taskset -c 0,1``) has not been measured. Its single-threaded runs add up to about 390 minutes on the
-loaded 8-core machine, so on two cores it would take well over the 120 minutes allowed for a CI run.
+circuit's the rest. On 8 cores it took 60 minutes (run of 2026-12-25 on a fresh clone of 23d468a). On two cores
+(``taskset -c 0,1``, fresh clone of cae571a) it was stopped after 29 minutes, when the drawn array had finished one
+of its three runs and the whole circuit one of its 48; the monitor run at ss_cold and the array run at ff_hot were
+still going. Its single-threaded runs add up to about 390 minutes on the loaded 8-core machine, so on two cores it
+cannot finish within the 75 minutes allowed there until the whole-circuit benches are much shorter.
 
 Corner work
 -----------

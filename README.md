@@ -182,9 +182,9 @@ on both configurations side by side, prints the pending list and runs `make test
 Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-25 on a fresh clone (23d468a), with
 the whole circuit on seven cores and the drawn array on one, side by side on 8 cores. The whole of `.ci/run` took
 60 minutes, over the 30 minutes aimed at: the whole-circuit benches with the extracted array run about four times
-longer than on the schematic, and the longest single runs set the end. Its time on two cores has not been
-measured; the runs below add up to about 390 minutes of single-threaded runs, so there it would exceed the
-120 minutes of a CI run.
+longer than on the schematic, and the longest single runs set the end. On two cores it does not finish in time:
+the runs below add up to about 390 minutes of single-threaded runs, and a two-core run was stopped after 29
+minutes with two of them done (design notes, bench mechanics).
 
 | bench | runs | seconds per run | what it simulates |
 |---|---|---|---|
