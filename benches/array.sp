@@ -5,6 +5,10 @@ extracted comparator array on the real ladder, bias and clock generator: each th
 .include ../build/netlist/bias.spice
 .include ../build/netlist/clkgen.spice
 
+* code timing needs no tighter tolerance than 1e-3, which halves the run: against 1e-4 every code,
+* decision and wake-up time read the same at each corner (design notes, simulation cost)
+.option reltol=1e-3
+
 * the whole-circuit fixture with the array at the top level, where its inner nets can be probed:
 * supplies, reference and rail through their feeds, clock and enable drivers, code loads
 vavdd avdd_s 0 {vdd}
