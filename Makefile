@@ -13,7 +13,7 @@ MONITOR_RUN := build/signoff/droop_monitor.sim.monitor/spec/monitor/tt
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists sim signoff test crossings offset-budget layout kit-rules layout-png clean
+.PHONY: all netlists sim signoff test crossings offset-budget power-split layout kit-rules layout-png clean
 
 all: netlists
 
@@ -49,6 +49,10 @@ BUDGET_DIR := build/budget
 offset-budget: netlists
 	signoff sim $(CONFIG) offset --corner tt --samples 2 -j 2 --out $(BUDGET_DIR)/source
 	$(PYTHON) scripts/offset_budget.py $(BUDGET_DIR)/source/spec/offset/tt_sample_1 $(BUDGET_DIR)/stages -j 2
+
+# current of each block asleep and power of each block running, at tt
+power-split: netlists layout
+	signoff sim $(CONFIG) power_split --corner tt
 
 # the comparator array, drawn from nothing by its Magic script; the script stops on a device size that
 # differs from the schematic, and Magic exits cleanly even then, so the log is checked
