@@ -13,8 +13,8 @@ vrailset rail_set 0 dc 0
 * current into the monitor over six clock cycles from 30 ns, uA
 .control
 * the first clock edges draw extra current from AVDD that dies out within 30 ns at ff_hot, where the
-* average from 30 to 60 ns is within 0.1 % of that from 100 to 150 ns. At tt 5 to 9 nA of it is left
-* the meas results of each run live in that run's plot, so each total is kept in a variable
+* average from 30 to 60 ns is within 0.1 % of that from 100 to 150 ns; at tt 5 to 9 nA of it is left.
+* The meas results of each run live in that run's plot, so each total is kept in a variable
 alter vrailset dc = 0
 tran 50p 60n 0 100p
 let avdd = -i(vavdd) * 1e6
