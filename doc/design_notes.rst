@@ -131,6 +131,16 @@ plan's 0.5 s/ns. Device evaluation takes 83 % of it, at about 2.7 ms per Newton 
 of the top level (scratch run with ``.options acct``), so the benches were shortened rather than the tolerances
 loosened: the offset staircase takes 4 mV steps and starts 37 ns after enable, and every deck sets its maximum time step.
 
+With the extracted array every whole-circuit bench became about four times slower, and CI no longer fitted two
+cores. The monitor and array benches therefore run at a relative tolerance of 1e-3, which they set in their decks.
+They judge code timing, and against 1e-4 they read the same code errors, recovery errors and wake-up time at each
+corner (0, 0 and 9.72 ns at tt; 3, 1 and 239.7 ns at ss_cold; 0, 0 and 9.735 ns at ff_hot) and the same tap 1
+threshold and array errors, while power read 1.659 mW against 1.651 mW at tt and the reset residue 2.73 mV
+against 2.94 mV. A monitor run at tt took 580 s against 1383 s (scratch copies of the decks of the sign-off run
+of 23d468a, one core each, on the loaded 8-core machine). The benches that measure thresholds or sleeping
+currents keep 1e-4. At 1e-3 an offset sample's thresholds moved by 0.1 to 0.4 mV, the standby current read
+1.835 uA against 1.872 uA and the sequencing pin current 1.911 uA against 1.947 uA at ff_hot.
+
 Offset budget
 ~~~~~~~~~~~~~
 
