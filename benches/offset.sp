@@ -63,7 +63,9 @@ xload7 code7 0 cparasitic C=20f
 * successive approximation, one decision a clock: from the ideal threshold against the VREF pin, each
 * code moves its rail 16 mV, 8 mV and so on down to 62.5 uV, so nine decisions bound the threshold
 * within 62.5 uV over +-32 mV. The rail moves 1.25 ns after the clock source rises, once the code of
-* the previous compare phase is valid and while the compare switches are open.
+* the previous compare phase is valid and while the compare switches are open. The search must not
+* start earlier, because VCM is still recovering from the end of the wake boost and an earlier search
+* sees different thresholds.
 .param tfirst=45n ncycles=9 cacc=1p
 vwindow window 0 pulse(0 1 {tfirst + 1.25n} 20p 20p 200p 5n)
 bstep step 0 v = '(time > tfirst) * (time < tfirst + ncycles * 5n) * 16m * pow(0.5, floor((time - tfirst) / 5n))'
@@ -112,7 +114,7 @@ xcrail5 rail5 0 cparasitic C=10p
 xcrail6 rail6 0 cparasitic C=10p
 xcrail7 rail7 0 cparasitic C=10p
 
-.tran 10p 92n 0 50p
+.tran 10p 87n 0 50p
 .save v(acc1) v(acc2) v(acc3) v(acc4) v(acc5) v(acc6) v(acc7) v(code1) v(code4) v(code7) v(step) v(window)
 + v(rail4) v(tap4) v(vref)
 
