@@ -44,6 +44,8 @@ brailset rail_set 0 v = '(v(slot) == 0) * (v(vref) * 41 / 48 + v(acc1))
 + + (v(slot) == 5) * (v(vref) * 46 / 48 + v(acc6))
 + + (v(slot) == 6) * (v(vref) * 47 / 48 + v(acc7))'
 
+* KLU solves the extracted array faster and gives the same figures as the default solver
+.options klu
 .tran 10p 362n 0 50p
 .save v(rail) v(vref) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(slot) v(step)
 + v(acc1) v(acc2) v(acc3) v(acc4) v(acc5) v(acc6) v(acc7)
