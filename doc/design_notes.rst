@@ -289,16 +289,37 @@ doubled the monitor bench, so whole-circuit decks start their transient from the
 operator in the control language, so ``v(eq)`` cannot be written with ``wrdata``.
 
 With the bias of the start-up work the standby bench ran past sign-off's default limit of 30 minutes a run on a
-loaded machine and was stopped before its awake run ended. It takes 25 minutes alone and the systematic bench
-26, so the three whole-circuit benches were allowed 45 minutes. With the sleep bench running beside them they took
-22 to 37 minutes (run of 2026-12-25), so they now allow 60. Shorter benches would be the real mend.
+loaded machine, and the whole-circuit benches were given 45 and then 60 minutes. The ``.ci/run`` of 2026-12-25 took
+60 minutes on 8 cores, its single-threaded runs added up to about 390 minutes, and a run on two cores was stopped
+after 29 minutes with two of its 51 runs done. The benches were then cut to what they judge.
 
-``.ci/run`` takes its job count from ``nproc``: the drawn array's configuration gets one core and the whole
-circuit's the rest. On 8 cores it took 60 minutes (run of 2026-12-25 on a fresh clone of 23d468a). On two cores
-(``taskset -c 0,1``, fresh clone of cae571a) it was stopped after 29 minutes, when the drawn array had finished one
-of its three runs and the whole circuit one of its 48; the monitor run at ss_cold and the array run at ff_hot were
-still going. Its single-threaded runs add up to about 390 minutes on the loaded 8-core machine, so on two cores it
-cannot finish within the 75 minutes allowed there until the whole-circuit benches are much shorter.
+The standby bench simulates one monitor. It had carried a second copy of the monitor on sense sources and an awake
+run for the power of each block, which took 37 minutes. Each of its three sleeps (VRAIL at 0, 0.95 and 1.30 V,
+clock running, EN low) starts from the operating point at its rail and lasts 60 ns, and the current is averaged
+from 30 to 60 ns. The first clock edges draw extra current from AVDD that dies out within 30 ns at ff_hot. The
+three totals are 1.8717, 1.8155 and 1.7589 uA against 1.8726, 1.8153 and 1.7590 uA over the last 50 ns of 150 ns
+sleeps (ff_hot, extracted array, scratch run against the ``.ci/run`` of 2026-12-25), and a run takes under 3 minutes.
+At tt a tail of 5 to 9 nA is left at 60 ns, so the bench reads 0.034 uA where 150 ns sleeps read 0.029 uA. The
+current and power of each block now come from the power_split bench, which no row reads and ``make power-split``
+runs at tt. At ff_hot its figures are within 0.25 % of the old instrumented copy, and at tt it gives 0.20 mW for
+the ladder, 0.10 mW for the bias, 0.57 mW for the clock generator and 0.76 mW for the array, 1.64 mW in all
+(extracted array, scratch run).
+
+In the sequencing bench AVDD is absent for 100 ns instead of 200 ns. That case starts from the operating point,
+and its pin currents are flat after 40 ns. The reference-absent and rail-absent cases follow a ramp, and their
+currents still drift 190 ns after it, so each keeps 200 ns. The largest forward bias is 0.2200 V at ss_cold and
+0.2476 V at ff_hot and the largest pin current 1.0897 uA and 1.9474 uA, against 0.2200 V, 0.2478 V, 1.0897 uA and
+1.9465 uA in the 600 ns bench (extracted array, scratch runs). A run takes about 6.5 minutes instead of 11.
+
+The offset bench ends at 87 ns, 0.4 ns after its last update, and printed the same 28 figures in every digit for
+samples 1 to 4. The systematic bench moves the rail to the next comparator's threshold with the ninth update of
+the previous one, since no decision follows that update, ends at 362 ns instead of 397 ns, and solves with KLU.
+Its seven figures moved by less than 2 uV (worst 0.8128 mV against 0.8125 mV), and side by side the two decks
+took 1268 s and 1600 s (tt, extracted array, scratch runs). Three cheaper offset decks were tried and left out: an
+enable and search 5 ns earlier, a 200 ps maximum step and KLU each moved c1_mv of sample 1 from 0.81 to 1.06 mV,
+because its decision at the 1.0 mV step had a margin of about 22 uV at the rail, so any other time grid at reltol
+1e-4 can flip it. Starting awake from the operating point with the search at 25 ns saved 16 % but flipped one
+decision in each of samples 2 and 4 (0.12 and 0.25 mV).
 
 Corner work
 -----------
@@ -341,8 +362,22 @@ The first offset bench stepped the rail 4 mV a clock, so each threshold was know
 spread was quantised. The systematic bench stepped 1 mV over +-5 mV around each threshold. Both now find each
 threshold by successive approximation: each slice of the offset bench has its own rail feed, and the systematic
 bench takes the comparators one after another on the shared rail. Nine decisions bound a threshold within
-62.5 uV over +-32 mV. The offset bench simulates 92 ns instead of 290 ns, and the systematic bench 397 ns instead
+62.5 uV over +-32 mV. The offset bench simulates 87 ns instead of 290 ns, and the systematic bench 362 ns instead
 of 460 ns.
+
+VCM after the wake boost
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset and systematic searches cannot start earlier, because VCM is still settling. At tt the wake boost ends
+31 ns after enable. The cycle average of VCM then falls from 0.687 V to 0.667 V (0.660 V in the whole circuit)
+and recovers with a time constant of about 30 ns, so 79 ns after enable it is still about 10 mV below its running
+level of 0.70 V. VBN is within 0.2 mV of its final value from 19 ns after enable, and every clock phase edge is
+within 15 ps of its final time from the third cycle. The preamplifiers follow VCM: the thresholds of slices 1 and
+4 of offset sample 1 fall by 0.14 mV between 39 and 74 ns after enable and by 4 uV in the following clock, and in
+the whole circuit comparator 1 moves by about 0.12 mV at the rail over 39 to 79 ns (scratch copies of both decks
+with every rail held at its ideal threshold, tt). The offset bench takes its last three decisions 69 to 79 ns
+after enable, where the thresholds are within about 35 uV of their settled values. The drift is small against the
+5 mV steps of the monitor bench's wake-up row. A boost that ends on VCM itself would remove it.
 
 Clock generator spread
 ~~~~~~~~~~~~~~~~~~~~~~
