@@ -172,10 +172,12 @@ make layout      # the comparator array's GDS in build/layout
 make kit-rules   # the own measure of LU.b and the wide-metal spacing on it
 make crossings   # each block's shortest bench at the crossings of the specification's ranges
 make offset-budget  # each stage's share of the offset at tt
+make power-split    # each block's current asleep and power running, at tt
 ```
 
 `.ci/run` installs what is missing, builds the netlists and the layout, measures the kit rules, runs `signoff run`
-on both configurations side by side, prints the pending list and runs `make test`.
+on the two configurations one after the other, each with as many jobs as `nproc` gives, prints the pending
+list and runs `make test`.
 
 ## Simulation time
 
