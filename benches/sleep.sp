@@ -4,8 +4,8 @@ sleep entered from a run with every code high: codes after the entry and the set
 .include ../spice/slice_loaded.spice
 .include drivers.spice
 
-* the whole circuit on schematic slices with estimated wires, because the 2.4 us sleep below takes about
-* 35 minutes with the extracted array
+* the whole circuit on schematic slices with estimated wires, which run about four times faster than the
+* extracted array
 .include feeds.spice
 
 * rail 25 mV above the top threshold, so every code is high while running
@@ -45,7 +45,7 @@ xwstrobe strobe avss cparasitic C=50f
 xwvwell vwell avss cparasitic C=40f
 
 * enable rises at 21 ns. It falls first 0.5 ns after a clock rise (STROBE high) for 100 ns of sleep,
-* then, after a second wake-up, 3.0 ns after one (STROBE low) for 2.4 us. The control block uses the
+* then, after a second wake-up, 3.0 ns after one (STROBE low) for 600 ns. The control block uses the
 * same times
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd} 65.5n {vdd} 65.55n 0 165.5n 0 165.55n {vdd} 213n {vdd} 213.05n 0)
 
@@ -54,9 +54,10 @@ ven en_set 0 pwl(0 0 21n 0 21.05n {vdd} 65.5n {vdd} 65.55n 0 165.5n 0 165.55n {v
 
 .control
 * started from all nodes at zero, as in the monitor bench, because the sleeping operating point
-* fails at ss_cold. The second sleep is long because the floating bottom plates leak to ground over
-* about 2 us at ff_hot, and until then each C_N draws current from its tap
-tran 10p 2613.025n 0 1n uic
+* fails at ss_cold. The bottom plates are held at VCM for the first 30 to 40 ns of sleep and then
+* released, and at ff_hot the current comes to rest about 300 ns after the entry, so the second sleep
+* lasts 600 ns
+tran 10p 813.025n 0 1n uic
 let half = v(avdd_s)[0] / 2
 let avdd = -i(vavdd) * 1e6
 let vref = -i(vvref) * 1e6
@@ -65,7 +66,7 @@ let rail = i(vsrail) * 1e6
 * every code must be high before each entry, or the bench has not set up its case; codes are read
 * 10 ns after each entry and at the end of each sleep
 compose falls values 65.525n 213.025n
-compose ends values 165n 2612.5n
+compose ends values 165n 812.5n
 let running_low = 0
 let codes_high = 0
 let k = 0
@@ -92,12 +93,12 @@ end
 meas tran avdd_short avg avdd from=145n to=165n
 meas tran vref_short avg vref from=145n to=165n
 meas tran rail_short avg rail from=145n to=165n
-meas tran avdd_before avg avdd from=2412.5n to=2512.5n
-meas tran vref_before avg vref from=2412.5n to=2512.5n
-meas tran rail_before avg rail from=2412.5n to=2512.5n
-meas tran avdd_last avg avdd from=2512.5n to=2612.5n
-meas tran vref_last avg vref from=2512.5n to=2612.5n
-meas tran rail_last avg rail from=2512.5n to=2612.5n
+meas tran avdd_before avg avdd from=612.5n to=712.5n
+meas tran vref_before avg vref from=612.5n to=712.5n
+meas tran rail_before avg rail from=612.5n to=712.5n
+meas tran avdd_last avg avdd from=712.5n to=812.5n
+meas tran vref_last avg vref from=712.5n to=812.5n
+meas tran rail_last avg rail from=712.5n to=812.5n
 let short_ua = abs(avdd_short) + abs(vref_short) + abs(rail_short)
 let before_ua = abs(avdd_before) + abs(vref_before) + abs(rail_before)
 let current_ua = abs(avdd_last) + abs(vref_last) + abs(rail_last)
