@@ -6,8 +6,9 @@ extracted comparator array on the real ladder, bias and clock generator: each th
 .include ../build/netlist/clkgen.spice
 
 * code timing needs no tighter tolerance than 1e-3, which halves the run: against 1e-4 every code,
-* decision and wake-up time read the same at each corner (design notes, simulation cost)
-.option reltol=1e-3
+* decision and wake-up time read the same at each corner (design notes, simulation cost). With the
+* default solver at 1e-3 one ff_hot run stopped on a time step too small, so the decks solve with KLU
+.option reltol=1e-3 klu
 
 * the whole-circuit fixture with the array at the top level, where its inner nets can be probed:
 * supplies, reference and rail through their feeds, clock and enable drivers, code loads

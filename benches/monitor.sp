@@ -3,8 +3,9 @@ whole droop monitor from sleep: wake-up, thresholds 5 mV either side, range ends
 .include harness.spice
 
 * code timing needs no tighter tolerance than 1e-3, which halves the run: against 1e-4 every code,
-* decision and wake-up time read the same at each corner (design notes, simulation cost)
-.option reltol=1e-3
+* decision and wake-up time read the same at each corner (design notes, simulation cost). With the
+* default solver at 1e-3 one ff_hot run stopped on a time step too small, so the decks solve with KLU
+.option reltol=1e-3 klu
 
 * enable rises mid-cycle at 21 ns
 ven en_set 0 pwl(0 0 21n 0 21.05n {vdd})
