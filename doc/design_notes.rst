@@ -580,11 +580,17 @@ of the Metal1 minimum area (M1.d in KLayout, once in each slice), so the script 
 a narrow row. After the change no code is high 10 ns after either entry at ss_cold and the monitor draws 0.96 uA
 at the end of a 100 ns sleep (scratch run of the sleep bench with 100 ns sleeps, extracted array).
 
-The current after an entry at ff_hot settles slowly. The bottom plates XP and XN float in sleep with the charge of
-the last cycle and leak to ground, C_P's in about 0.5 us and C_N's in about 2 us. While XN falls, C_N's top plate
-is held on its tap, so the taps draw about 0.8 uA from VREF. The whole circuit drew 3.3 uA 100 ns after the entry,
-2.6 uA after 1 us and 1.80 uA after 2 us, the same as the 1.81 uA found when the sleep starts from the operating
-point at the same rail (scratch runs on the schematic, ff_hot, rail 1.2 V). The bench's second sleep therefore
-lasts 2.4 us, and its current is taken over the last 100 ns. With the extracted array that run took 35 minutes at
-ff_hot and read no code high and 1.78 uA, so the bench builds the circuit from schematic slices with estimated
-wires, where it reads 1.80 uA (sign-off run of 2026-12-25).
+The current after an entry at ff_hot settled slowly at first. The bottom plates XP and XN floated in sleep with
+the charge of the last cycle and leaked to ground, C_P's in about 0.5 us and C_N's in about 2 us. While XN fell,
+C_N's top plate was held on its tap, so the taps drew about 0.8 uA from VREF. The whole circuit drew 3.3 uA 100 ns
+after the entry, 2.6 uA after 1 us and 1.80 uA after 2 us (scratch runs on the schematic, ff_hot, rail 1.2 V), so
+the sleep bench needed a 2.4 us sleep and 21 minutes a corner. A timer in the clock generator now holds BOT on and
+the well on AVDD for about 30 ns after enable falls (40 ns at ss_cold), so the plates follow VCM to AVSS with the
+sleeping bias. BOT is not held for the whole sleep, because each VCM switch then draws 13 nA of gate current at
+ff_hot. With the hold the monitor draws 2.40 uA 100 ns after the entry at ff_hot and 1.82 uA at the end of a
+600 ns sleep, against 1.818 uA at the end of a 2.4 us sleep, so the bench's second sleep lasts 600 ns (sleep bench
+on schematic slices, scratch runs at tt, ss_cold, ff_hot and ss_cold_passives_bcs). The clock-generator, latch and
+recovery rows held at the three corners, and the monitor bench read the same codes at tt and ff_hot (9.724 ns and
+9.737 ns wake-up). With the hold the standby and monitor decks at ff_hot became prone to stop on a time step too
+small at AVDD: the old two-copy standby deck stopped at 5.9 ns, and the monitor deck at reltol 1e-3 ran only with
+KLU, which it now uses.
