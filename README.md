@@ -49,7 +49,7 @@ clkgen`, 2026-12-24).
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone of main at 23d468a on 2026-12-25 (`signoff run` on both configurations), at the
+Figures come from `.ci/run` on a fresh clone of main at eba7b4a on 2026-12-25 (`signoff run` on both configurations), at the
 three corners of the specification (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 105 C). The view is
 named in each row: the whole circuit runs with the extracted comparator array, and the offset rows stay on the
 schematic slices as the specification sets them. Rows marked own are the project's rows from the design review. Rows not met are on the pending list with their reasons.
@@ -57,15 +57,15 @@ schematic slices as the specification sets them. Rows marked own are the project
 | row | limit | figure | view | status |
 |---|---|---|---|---|
 | function_typical | 0 wrong codes | 0 at tt | extracted array | met |
-| codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 3 at ss_cold (comparator 7 at +5 mV just later than 0.8 ns, comparator 1 after cycles at 1.105 V) | extracted array | pending |
+| codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 2 at ss_cold (comparator 7 at +5 mV just later than 0.8 ns, comparator 1 after cycles at 1.105 V) | extracted array | pending |
 | overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 1 of 7 at ss_cold, a late code | extracted array | pending |
-| wake_up | 40 ns | 9.7 ns at tt and ff_hot with the rail held at 1.105 V; 240 ns at ss_cold, where a later code is late. With the rail at 1.080 V the first code after enable is wrong at tt, so the wake-up is longer there | extracted array | pending |
-| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.8 to -4.9 mV, mean + 3 sigma from 7.3 to 11.1 mV (20 samples at tt) | schematic | met |
-| systematic_offset | 1.5 mV | 0.81 mV (comparators from -0.19 to +0.81 mV) at tt | extracted array | met |
-| power | 1.5 mW | 1.65 mW at tt (1.13 mW ss_cold, 2.58 mW ff_hot) | extracted array | pending |
-| standby | 2 uA at ff_hot | 1.87 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
+| wake_up | 40 ns | 9.7 ns at tt and ff_hot with the rail held at 1.105 V; 135 ns at ss_cold, where a later code is late. With the rail at 1.080 V the first code after enable is wrong at tt, so the wake-up is longer there | extracted array | pending |
+| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.1 to -3.7 mV, mean + 3 sigma from 6.0 to 10.9 mV (20 samples at tt) | schematic | met |
+| systematic_offset | 1.5 mV | 0.69 mV (comparators from -0.32 to +0.69 mV) at tt | extracted array | met |
+| power | 1.5 mW | 1.66 mW at tt (1.14 mW ss_cold, 2.60 mW ff_hot) | extracted array | pending |
+| standby | 2 uA at ff_hot | 1.88 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
 | sleep_entry_codes (own) | 0 codes high | 0 at every corner, with STROBE high or low as enable falls | schematic slices | met |
-| sleep_entry_current (own) | 2 uA, settled | 1.80 uA at ff_hot, 0.06 uA at tt, 0.03 uA at ss_cold, 2.4 us after the entry | schematic slices | met |
+| sleep_entry_current (own) | 2 uA, settled | 1.82 uA at ff_hot, 0.09 uA at tt, 0.06 uA at ss_cold, 600 ns after the entry | schematic slices | met |
 | preamp_stability | 0.5 mV | 0.18 mV, worst corner ss_cold | schematic | met |
 | bias_startup | 25 ns | 20.6 ns, worst corner tt (16.6 ns ff_hot) | schematic | met |
 | noise (stretch) | 1 mV rms | 0.27 to 0.40 mV rms, an estimate from .noise | schematic | met |
@@ -85,32 +85,33 @@ at a time, three seeds, run of 2026-12-24), is 2.35 mV rms at the rail for pream
 dominates (design notes, offset budget).
 
 Other figures from the same run. The preamplifier chain reaches a gain of 6.3 from the rail to the preamp 2 output
-at the strobe at tt (5.3 at ss_cold, 7.4 at ff_hot) with its 40 uA tails, and alpha, the share of the rail step
+at the strobe at tt (5.2 at ss_cold, 7.2 at ff_hot) with its 40 uA tails, and alpha, the share of the rail step
 that reaches the preamplifier input, is 0.59 at tt (noise bench). The latch gives CODE 0.43 to 0.74 ns after CLK
 over the corners for +-2 mV inputs on the schematic, the slowest at ss_cold. The one-slice recovery bench decides
 5 mV correctly after 150 mV and 200 mV of the opposite sign at every corner, and the planted fault with the preamp
 reset open is caught there. With each supply absent in turn the largest junction forward bias is 0.25 V and the
-largest pin current 1.95 uA (sequencing bench at ss_cold and ff_hot). The reset residue is 2.9 mV at tt.
+largest pin current 1.96 uA (sequencing bench at ss_cold and ff_hot). The reset residue is 2.7 mV at tt.
 
 Sleep entered from a run with every code high leaves every code low 10 ns after enable falls, with STROBE high
-or low at the entry (sleep bench on schematic slices, same run). The current then settles slowly at ff_hot. The bottom plates float in sleep
-and leak to ground over about 2 us, and until then each C_N draws current from its tap, so the monitor takes
-3.3 uA 100 ns after an entry at ff_hot (0.50 uA at tt, 0.98 uA at ss_cold) before it settles at 1.80 uA.
+or low at the entry (sleep bench on schematic slices, same run). For about 30 ns after enable falls the clock
+generator keeps the VCM switches on, so the bottom plates settle on AVSS instead of floating. The monitor then
+draws 2.40 uA 100 ns after an entry at ff_hot (0.36 uA at tt, 0.55 uA at ss_cold) and 1.82 uA 600 ns after it.
 
 ## Crossings
 
 `make crossings` runs the block benches once at the crossings of the specification's ranges, on the schematic.
 The table gives the runs of 2026-12-24: the clock generator from the first crossing run, the bias from its run
 after the start-up work, and the latch, preamp, ladder and recovery from a run of the tree that `.ci/run` checked.
-The sleep bench was run at ss_cold_passives_bcs alone, on 2026-12-25 with the tree of 23d468a. Failures are on
-the pending list.
+The sleep bench was run at ss_cold_passives_bcs alone, on 2026-12-25 with the clock generator's sleep hold (a
+scratch run of the committed deck). No other bench has been run at the crossings since that hold was added.
+Failures are on the pending list.
 
 | crossing | devices, supply, temperature, passives | what the benches showed |
 |---|---|---|
 | ss_cold_high | ss, 1.32 V, 0 C, wcs | phases hold (sampling instant 1.65 ns, compare phase 3.09 ns); latch 0.49 ns clock to code; recovery 0 errors; bias start-up 23.2 ns |
 | ff_hot_low | ff, 1.08 V, 105 C, bcs | sample and compare switches overlap by 0.40 ns and the compare-on gap is 87 ps: the clock generator fails here; latch 0.49 ns; recovery 0 errors; bias 14.9 ns |
 | ff_hot_passives_wcs | ff, 1.32 V, 105 C, wcs | sampling instant 1.99 ns, compare phase 2.84 ns, every gap holds; latch 0.44 ns; recovery 0 errors; bias 21.4 ns |
-| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.72 ns; recovery 0 errors; bias 20.9 ns; after sleep entry with every code high, 0 codes high and 0.03 uA settled |
+| ss_cold_passives_bcs | ss, 1.08 V, 0 C, bcs | the wake delay fires before the preamplifiers power down, so neither PDB nor BOT switches: the clock generator fails here; latch 0.72 ns; recovery 0 errors; bias 20.9 ns; after sleep entry with every code high, 0 codes high and 0.06 uA settled |
 
 The preamplifier's hysteresis stays between 0.11 and 0.16 mV and the ladder's tap error under 0.25 mV at every
 crossing.
