@@ -315,11 +315,13 @@ The offset bench ends at 87 ns, 0.4 ns after its last update, and printed the sa
 samples 1 to 4. The systematic bench moves the rail to the next comparator's threshold with the ninth update of
 the previous one, since no decision follows that update, ends at 362 ns instead of 397 ns, and solves with KLU.
 Its seven figures moved by less than 2 uV (worst 0.8128 mV against 0.8125 mV), and side by side the two decks
-took 1268 s and 1600 s (tt, extracted array, scratch runs). Three cheaper offset decks were tried and left out: an
-enable and search 5 ns earlier, a 200 ps maximum step and KLU each moved c1_mv of sample 1 from 0.81 to 1.06 mV,
-because its decision at the 1.0 mV step had a margin of about 22 uV at the rail, so any other time grid at reltol
-1e-4 can flip it. Starting awake from the operating point with the search at 25 ns saved 16 % but flipped one
-decision in each of samples 2 and 4 (0.12 and 0.25 mV).
+took 1268 s and 1600 s (tt, extracted array, scratch runs). An enable and search 5 ns earlier, a 200 ps maximum
+step and KLU each moved c1_mv of offset sample 1 from 0.81 to 1.06 mV, because its decision at the 1.0 mV step had
+a margin of about 22 uV at the rail, so any other time grid at reltol 1e-4 can flip it. Starting awake from the
+operating point with the search at 25 ns saved 16 % and flipped one decision in each of samples 2 and 4 (0.12 and
+0.25 mV). The offset bench now solves with KLU, which took 64 CPU minutes for the 20 samples against 81 in the
+sign-off run of eba7b4a on a similarly loaded machine. Its mean + 3 sigma figures moved by -0.08 to +0.04 mV and
+its mean - 3 sigma figures by less than 0.02 mV (``signoff sim`` of the offset bench with KLU, 20 samples, tt).
 
 Corner work
 -----------

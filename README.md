@@ -60,7 +60,7 @@ schematic slices as the specification sets them. Rows marked own are the project
 | codes | 0 wrong codes, every corner | 0 at tt and ff_hot; 2 at ss_cold (comparator 7 at +5 mV just later than 0.8 ns, comparator 1 after cycles at 1.105 V) | extracted array | pending |
 | overdrive_recovery | 0 wrong decisions | 0 of 7 at tt and ff_hot; 1 of 7 at ss_cold, a late code | extracted array | pending |
 | wake_up | 40 ns | 9.7 ns at tt and ff_hot with the rail held at 1.105 V; 135 ns at ss_cold, where a later code is late. With the rail at 1.080 V the first code after enable is wrong at tt, so the wake-up is longer there | extracted array | pending |
-| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.1 to -3.7 mV, mean + 3 sigma from 6.0 to 10.9 mV (20 samples at tt) | schematic | met |
+| offset_3sigma_1 to 7 | -12 to 12 mV | mean - 3 sigma from -7.1 to -3.7 mV, mean + 3 sigma from 6.0 to 10.9 mV (20 samples at tt; the same to 0.1 mV with the KLU solver that the bench now uses, `signoff sim` of that deck) | schematic | met |
 | systematic_offset | 1.5 mV | 0.69 mV (comparators from -0.32 to +0.69 mV) at tt | extracted array | met |
 | power | 1.5 mW | 1.66 mW at tt (1.14 mW ss_cold, 2.60 mW ff_hot) | extracted array | pending |
 | standby | 2 uA at ff_hot | 1.88 uA (worst of VRAIL at 0, 0.95 and 1.30 V) | extracted array | met |
