@@ -321,7 +321,7 @@ a margin of about 22 uV at the rail, so any other time grid at reltol 1e-4 can f
 operating point with the search at 25 ns saved 16 % and flipped one decision in each of samples 2 and 4 (0.12 and
 0.25 mV). The offset bench now solves with KLU, which took 64 CPU minutes for the 20 samples against 81 in the
 sign-off run of eba7b4a on a similarly loaded machine. Its mean + 3 sigma figures moved by -0.08 to +0.04 mV and
-its mean - 3 sigma figures by less than 0.02 mV (``signoff sim`` of the offset bench with KLU, 20 samples, tt).
+its mean - 3 sigma figures by less than 0.05 mV (``signoff sim`` of the offset bench with KLU, 20 samples, tt).
 
 Corner work
 -----------
