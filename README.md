@@ -182,30 +182,30 @@ list and runs `make test`.
 
 ## Simulation time
 
-Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-25 on a fresh clone (23d468a), with
-the whole circuit on seven cores and the drawn array on one, side by side on 8 cores. The whole of `.ci/run` took
-60 minutes, over the 30 minutes aimed at: the whole-circuit benches with the extracted array run about four times
-longer than on the schematic, and the longest single runs set the end. On two cores it does not finish in time:
-the runs below add up to about 390 minutes of single-threaded runs, and a two-core run was stopped after 29
-minutes with two of them done (design notes, bench mechanics).
+Elapsed seconds of each single-threaded ngspice run in the `.ci/run` of 2026-12-25 on a fresh clone of eba7b4a,
+on two cores (`taskset -c 0,1`), with the configurations one after the other, two runs at a time. The whole of
+`.ci/run` took 94 minutes, against the 30 minutes aimed at: 6 minutes for the drawn array and 87 for the whole
+circuit, whose runs add up to 170 minutes. A six-core run of the same tree, started beside it on the other cores
+of the machine, took 46 minutes. The offset bench has solved with KLU since that run, which took about a fifth off
+its runs in a separate `signoff sim`.
 
 | bench | runs | seconds per run | what it simulates |
 |---|---|---|---|
-| monitor | tt, ss_cold, ff_hot | 1330 to 1410 | whole circuit with the extracted array, 291 ns |
-| systematic | tt | 2010 | whole circuit with the extracted array, 397 ns |
-| standby | ff_hot | 2200 | whole circuit and an instrumented copy, three 150 ns runs asleep and one 80 ns run awake |
-| sleep | tt, ss_cold, ff_hot | 1270 to 1340 | whole circuit on seven schematic slices, 2.6 us with two sleep entries |
-| offset | 20 mismatch samples at tt | 200 to 560 | seven schematic slices on the real ladder, bias and clock generator, 92 ns |
-| sequencing | ss_cold, ff_hot | 630 to 700 | whole circuit, 600 ns with each supply absent in turn |
-| array | tt, ss_cold, ff_hot | 560 to 1330 | extracted array on the schematic ladder, bias and clock generator |
-| bias | tt, ss_cold, ff_hot | 200 to 220 | bias with seven samplers and 14 preamplifiers |
-| recovery | tt, ss_cold, ff_hot | 80 to 105 | one slice on the real ladder, bias and clock generator, 101 ns |
-| clkgen | tt, ss_cold, ff_hot | 32 to 36 | clock generator with its line loads |
-| preamp | tt, ss_cold, ff_hot | 21 to 25 | one preamplifier and its load, 4 us sweep |
-| latch | tt, ss_cold, ff_hot | 18 to 20 | latch with its input sources |
-| noise | tt, ss_cold, ff_hot | 3 to 4 | operating point, AC and noise of one comparator |
-| fault preamp_reset_open | tt, ss_cold, ff_hot | 102 in all | recovery bench with the patch applied |
+| offset | 20 mismatch samples at tt | 161 to 259 | seven schematic slices on the real ladder, bias and clock generator, 87 ns |
+| systematic | tt | 1496 | whole circuit with the extracted array, 362 ns |
+| monitor | tt, ss_cold, ff_hot | 432 to 505 | whole circuit with the extracted array, 291 ns, reltol 1e-3 |
+| sleep | tt, ss_cold, ff_hot | 354 to 373 | whole circuit on seven schematic slices, 813 ns with two sleep entries |
+| sequencing | ss_cold, ff_hot | 378 to 545 | whole circuit, 500 ns with each supply absent in turn |
+| bias | tt, ss_cold, ff_hot | 158 to 226 | bias with seven samplers and 14 preamplifiers |
+| array | tt, ss_cold, ff_hot | 165 to 194 | extracted array on the schematic ladder, bias and clock generator, reltol 1e-3 |
+| standby | ff_hot | 176 | whole circuit, three 60 ns sleeps |
+| recovery | tt, ss_cold, ff_hot | 67 to 76 | one slice on the real ladder, bias and clock generator, 101 ns |
+| preamp | tt, ss_cold, ff_hot | 16 to 21 | one preamplifier and its load, 4 us sweep |
+| clkgen | tt, ss_cold, ff_hot | 16 to 20 | clock generator with its line loads |
+| latch | tt, ss_cold, ff_hot | 10 | latch with its input sources |
+| noise | tt, ss_cold, ff_hot | 3 to 6 | operating point, AC and noise of one comparator |
+| fault preamp_reset_open | tt, ss_cold, ff_hot | 134 in all | recovery bench with the patch applied |
 
 The seconds are from the run folders' file times, so they include ngspice's start and the bench's own output.
-Magic draws the array in under 2 s. In this run the extraction check took 4 s and netgen's LVS 5 s, and the layout
+Magic draws the array in under 2 s. In this run the extraction check took 7 s and netgen's LVS 7 s, and the layout
 fault (the latch's substrate ties dropped) was caught by the own rule script in 2 s.
