@@ -206,6 +206,11 @@ clock source edge at 0 ns. Each repair below lists the bench or run that covers 
      - serious
      - M34, driven by enable, opens the keeper's source in sleep.
      - sleep bench (own rows sleep_entry_codes and sleep_entry_current).
+   * - C11
+     - The bottom plates floated in sleep and leaked for about 2 us at ff_hot, so the sleep current settled late.
+     - minor
+     - A timer in the clock generator holds BOT on for about 30 ns after enable falls.
+     - sleep bench, 600 ns second sleep (own row sleep_entry_current).
 
 Review of the plan for the corners, the drawn array and the model
 -----------------------------------------------------------------
