@@ -602,4 +602,8 @@ on schematic slices, scratch runs at tt, ss_cold, ff_hot and ss_cold_passives_bc
 recovery rows held at the three corners, and the monitor bench read the same codes at tt and ff_hot (9.724 ns and
 9.737 ns wake-up). With the hold the standby and monitor decks at ff_hot became prone to stop on a time step too
 small at AVDD: the old two-copy standby deck stopped at 5.9 ns, and the monitor deck at reltol 1e-3 ran only with
-KLU, which it now uses.
+KLU, which it now uses. In scratch runs the same decks ran to the end with the series pair M131 and M133 in the
+other order, which also saved 0.8 uW running, but that order has not been through the sign-off benches and is not
+in the design. At tt and ss_cold the preamplifier loads keep the sleeping current falling by about 8 nA per 100 ns
+for microseconds, so the 600 ns figures (0.09 and 0.06 uA) are 0.04 and 0.03 uA above those after 2.4 us. The
+standby bench reads 1.88 uA instead of 1.87 uA, the timer's own leakage.
