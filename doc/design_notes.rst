@@ -326,8 +326,8 @@ its mean - 3 sigma figures by less than 0.05 mV (``signoff sim`` of the offset b
 ``.ci/run`` now runs the two configurations one after the other, each with as many jobs as ``nproc`` gives. On a
 fresh clone of eba7b4a under ``taskset -c 0,1`` it took 94 minutes (6 for the drawn array, 87 for the whole
 circuit, whose runs add up to 170 minutes), and on six cores beside it 46 minutes (runs of 2026-12-25, both exit
-0 with both configurations SIGNOFF OPEN). That fits CI's 120-minute limit on two cores but not the 30 minutes
-aimed at. The largest shares are the 20 offset samples (70 minutes), the systematic bench (25) and the three
+0 with both configurations SIGNOFF OPEN). That fits CI's 120-minute limit on two cores but not the 75 minutes
+allowed there, nor the 30 minutes aimed at. The largest shares are the 20 offset samples (70 minutes), the systematic bench (25) and the three
 monitor runs (23).
 
 Corner work
